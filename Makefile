@@ -1,0 +1,53 @@
+# Medlar-Sense build and tests
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+.DELETE_ON_ERROR:
+
+BUILD := build
+LOGIC_BUILD := $(BUILD)/logic
+LOGIC_LIB := $(LOGIC_BUILD)/sense_cal_cosim.so
+LOGIC_SOURCES := rtl/sense_cal_cosim.v rtl/sense_cal.sv
+
+# Expected smoke results, which follow the threshold in tests/logic/sense_cal_smoke.cir
+SMOKE_TRIM := 11
+SMOKE_CYCLES := 23
+
+.PHONY: logic test-logic clean
+
+logic: $(LOGIC_LIB)
+
+# Build the d_cosim library
+# vlnggen quits with status 0 even when Verilator or g++ fails, so the library file is checked afterwards.
+$(LOGIC_LIB): $(LOGIC_SOURCES)
+	@echo "logic: building $@ with vlnggen"
+	rm -rf $(LOGIC_BUILD)/sense_cal_cosim_obj_dir $@
+	mkdir -p $(LOGIC_BUILD)
+	cd $(LOGIC_BUILD) && ngspice vlnggen -- --top-module sense_cal_cosim \
+		$(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(LOGIC_BUILD)/vlnggen.log; echo "logic: $@ was not built"; exit 1; }
+	@echo "logic: built $@"
+
+test-logic: logic
+	@echo "test-logic: Icarus testbench"
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_BUILD)/sense_cal_tb.vvp \
+		rtl/sense_cal.sv tests/logic/sense_cal_tb.sv
+	vvp -n $(LOGIC_BUILD)/sense_cal_tb.vvp | tee $(LOGIC_BUILD)/sense_cal_tb.log
+	@tail -n 1 $(LOGIC_BUILD)/sense_cal_tb.log | grep -qE '^[0-9]+ passed, 0 failed$$' \
+		|| { echo "test-logic: testbench summary missing or failures reported"; exit 1; }
+
+	@echo "test-logic: ngspice smoke deck"
+	cd tests/logic && OMP_NUM_THREADS=1 ngspice -b sense_cal_smoke.cir \
+		> $(CURDIR)/$(LOGIC_BUILD)/sense_cal_smoke.log 2>&1
+	@grep '^smoke:' $(LOGIC_BUILD)/sense_cal_smoke.log
+	@! grep -iE '^(error|cannot open)|failed to load' $(LOGIC_BUILD)/sense_cal_smoke.log \
+		|| { echo "test-logic: ngspice reported errors"; exit 1; }
+	@grep -qx 'smoke: trim = $(SMOKE_TRIM)' $(LOGIC_BUILD)/sense_cal_smoke.log \
+		|| { echo "test-logic: smoke trim is not $(SMOKE_TRIM)"; exit 1; }
+	@grep -qx 'smoke: cycles_to_done = $(SMOKE_CYCLES)' $(LOGIC_BUILD)/sense_cal_smoke.log \
+		|| { echo "test-logic: smoke cycles to done is not $(SMOKE_CYCLES)"; exit 1; }
+	@echo "test-logic: passed"
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,70 @@
+# Trip-point searches
+
+namespace eval search {}
+
+# bisect a monotonic decision between lo and hi down to resolution
+# The decision at lo and at hi must differ, else the trip point is out of range.
+proc search::trip {decide lo hi resolution {limit 40}} {
+    if {!($hi > $lo) || !($resolution > 0)} {
+        error "search: bad window $lo .. $hi or resolution $resolution"
+    }
+    set at_lo [uplevel 1 [list {*}$decide $lo]]
+    set at_hi [uplevel 1 [list {*}$decide $hi]]
+    foreach decision [list $at_lo $at_hi] {
+        if {$decision ni {0 1}} {
+            error "search: decision '$decision' is not 0 or 1"
+        }
+    }
+    if {$at_lo == $at_hi} {
+        error "search: no trip point between $lo and $hi (both decide $at_lo)"
+    }
+    set count 0
+    while {$hi - $lo > $resolution} {
+        if {[incr count] > $limit} {
+            error "search: no convergence after $limit trials"
+        }
+        set middle [expr {($lo + $hi) / 2.0}]
+        set decision [uplevel 1 [list {*}$decide $middle]]
+        if {$decision ni {0 1}} {
+            error "search: decision '$decision' is not 0 or 1"
+        }
+        if {$decision == $at_lo} {
+            set lo $middle
+        } else {
+            set hi $middle
+        }
+    }
+    return [expr {($lo + $hi) / 2.0}]
+}
+
+# widen a window around a guess until the decision differs at its ends
+proc search::bracket {decide guess width maximum} {
+    set lo [expr {$guess - $width}]
+    set hi [expr {$guess + $width}]
+    while {[uplevel 1 [list {*}$decide $lo]] == [uplevel 1 [list {*}$decide $hi]]} {
+        set width [expr {$width * 2.0}]
+        if {$width > $maximum} {
+            error "search: no trip point within $maximum of $guess"
+        }
+        set lo [expr {$guess - $width}]
+        set hi [expr {$guess + $width}]
+    }
+    return [list $lo $hi]
+}
+
+# the value of largest magnitude, sign kept
+proc search::worst {values} {
+    if {[llength $values] == 0} {
+        error "search: no values to pick from"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "search: '$value' is not a number"
+        }
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}

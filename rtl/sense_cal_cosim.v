@@ -1,0 +1,20 @@
+// Cosimulation wrapper for sense_cal
+
+module sense_cal_cosim (
+  input  wire [8:0] in_vec,
+  output wire [7:0] out_vec
+);
+
+  sense_cal core (
+    .rst_n    (in_vec[8]),
+    .clk      (in_vec[7]),
+    .q        (in_vec[6]),
+    .\force   (in_vec[5]),
+    .code     (in_vec[4:0]),
+    .trim     (out_vec[7:3]),
+    .cal      (out_vec[2]),
+    .cal_fire (out_vec[1]),
+    .done     (out_vec[0])
+  );
+
+endmodule
