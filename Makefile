@@ -13,7 +13,7 @@ LOGIC_SOURCES := rtl/sense_cal_cosim.v rtl/sense_cal.sv
 SMOKE_TRIM := 11
 SMOKE_CYCLES := 23
 
-.PHONY: logic test-logic clean
+.PHONY: logic test-logic test-benches signoff test clean
 
 logic: $(LOGIC_LIB)
 
@@ -48,6 +48,22 @@ test-logic: logic
 	@grep -qx 'smoke: cycles_to_done = $(SMOKE_CYCLES)' $(LOGIC_BUILD)/sense_cal_smoke.log \
 		|| { echo "test-logic: smoke cycles to done is not $(SMOKE_CYCLES)"; exit 1; }
 	@echo "test-logic: passed"
+
+test-benches:
+	@echo "test-benches: search, pipe and harness tests"
+	tclsh tests/tcl/run.tcl
+
+# Run every sign-off configuration whole, then show what stays open
+signoff: logic
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff: $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "signoff: open items in signoff/pending"
+	@cat signoff/pending
+
+test: test-logic test-benches signoff
 
 clean:
 	rm -rf $(BUILD)

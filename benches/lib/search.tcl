@@ -41,7 +41,17 @@ proc search::trip {decide lo hi resolution {limit 40}} {
 proc search::bracket {decide guess width maximum} {
     set lo [expr {$guess - $width}]
     set hi [expr {$guess + $width}]
-    while {[uplevel 1 [list {*}$decide $lo]] == [uplevel 1 [list {*}$decide $hi]]} {
+    while {1} {
+        set at_lo [uplevel 1 [list {*}$decide $lo]]
+        set at_hi [uplevel 1 [list {*}$decide $hi]]
+        foreach decision [list $at_lo $at_hi] {
+            if {$decision ni {0 1}} {
+                error "search: decision '$decision' is not 0 or 1"
+            }
+        }
+        if {$at_lo != $at_hi} {
+            break
+        }
         set width [expr {$width * 2.0}]
         if {$width > $maximum} {
             error "search: no trip point within $maximum of $guess"

@@ -1,0 +1,98 @@
+# Sense core supply and common-mode rejection
+
+source [file join [file dirname [info script]] lib corebench.tcl]
+
+set context [bench::context core_psr]
+set options [bench::options $argv {release_ns 20 resolution_mv 0.05 common_mv -150}]
+set pair_vds {@m.xcore.xpre.xm1.msky130_fd_pr__nfet_01v8[vds]}
+set pair_vdsat {@m.xcore.xpre.xm1.msky130_fd_pr__nfet_01v8[vdsat]}
+set started [clock milliseconds]
+set release [expr {[dict get $options release_ns] * 1e-9}]
+set target [expr {[dict get $options common_mv] * 1e-3}]
+
+corebench::start $context core_psr.cir "* Sense core supply and common-mode rejection" [list $pair_vds $pair_vdsat]
+if {[catch {
+    # calibrate once from the supply ramp
+    set calibration [corebench::calibrate]
+    set code [dict get $calibration code]
+    bench::say "calibrated to code $code in [format %.1f [dict get $calibration cycles]] cycles after reset release"
+
+    # find the baseline at the calibrated code
+    corebench::set_condition $release
+    corebench::force_code $code
+    set gain [corebench::gain]
+    set resolution [expr {[dict get $options resolution_mv] * 1e-3 / $gain}]
+    set width [expr {0.5e-3 / $gain}]
+    set baseline [corebench::trip 0.0 [expr {4 * $width}] $resolution]
+    set baseline_mv [expr {[dict get $baseline split] * 1e3}]
+    set strobe [dict get [corebench::trial [dict get $baseline drive]] strobe]
+    bench::say "baseline trip [format %.3f $baseline_mv] mV, strobe [format %.3f [expr {($strobe - $release) * 1e9}]] ns after release"
+
+    # check that a falling ripple edge lands between release and strobe
+    set phases {0 90 180 270}
+    set inside {}
+    foreach phase $phases {
+        if {[llength [corebench::falling_edges $phase $release $strobe]]} {
+            lappend inside $phase
+        }
+    }
+    if {![llength $inside]} {
+        error "no ripple phase puts a falling edge between release and strobe"
+    }
+    bench::say "falling ripple edge between release and strobe at phases $inside"
+
+    # search each ripple phase
+    set shifts {}
+    foreach phase $phases {
+        corebench::set_condition $release $phase
+        set result [corebench::trip [dict get $baseline drive] [expr {2 * $width}] $resolution]
+        set shift [expr {[dict get $result split] * 1e3 - $baseline_mv}]
+        dict set shifts $phase $shift
+        dict set drives $phase [dict get $result drive]
+        bench::say "phase $phase: shift [format %.3f $shift] mV, $corebench::trial_count transients"
+    }
+    set worst [search::worst [dict values $shifts]]
+    foreach phase $phases {
+        if {[dict get $shifts $phase] == $worst} {
+            set worst_phase $phase
+            break
+        }
+    }
+
+    # probe the pair at the worst phase
+    corebench::set_condition $release $worst_phase
+    lassign [corebench::probe [dict get $drives $worst_phase] [list $pair_vds $pair_vdsat]] vds vdsat
+
+    # lower the line common mode by a common drive step, corrected twice
+    set common [expr {$target / $gain}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        corebench::set_condition $release {} $common
+        set level [dict get [corebench::trial [dict get $baseline drive]] common]
+        bench::say "common step [format %.3f $common] V gives [format %.1f [expr {$level * 1e3}]] mV"
+        if {abs($level - $target) < 2e-3} {
+            break
+        }
+        set common [expr {$common * $target / $level}]
+    }
+    if {abs($level - $target) >= 2e-3} {
+        error "the line common mode reached [format %.1f [expr {$level * 1e3}]] mV, not [dict get $options common_mv] mV"
+    }
+    set result [corebench::trip [dict get $baseline drive] [expr {4 * $width}] $resolution]
+    set common_shift [expr {[dict get $result split] * 1e3 - $baseline_mv}]
+} message]} {
+    corebench::stop
+    bench::fail $message
+}
+corebench::stop
+
+bench::say "[expr {([clock milliseconds] - $started) / 1000}] s, $corebench::trial_count transients"
+bench::figure ripple_shift_mv [expr {abs($worst)}]
+bench::figure cm_shift_mv [expr {abs($common_shift)}]
+bench::figure baseline_mv $baseline_mv
+bench::figure cal_code $code %d
+foreach phase $phases {
+    bench::figure shift_${phase}_mv [dict get $shifts $phase]
+}
+bench::figure worst_phase $worst_phase %d
+bench::figure pair_margin_mv [expr {($vds - $vdsat) * 1e3}]
+bench::figure common_mv [expr {$level * 1e3}]

@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan of the read path was reviewed twice before and during the first
+transistor-level build, by reviewers who had only the specification and the
+plan. Each finding below came with a failing case. The fix is the one the
+design now carries, and the last column names the test or run of this project
+that covers it. Where that test does not run yet, the row says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 7 22 19
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The DAC's common-mode current starved the diode loads.
+     - At balance each load kept (100 - 80 - 15.5)/2 = 2.25 uA at tt, and the
+       loads turned off at the cold corners.
+     - serious
+     - An NMOS sink of 15.5 DAC units on each output removes the units'
+       common-mode current (``trimdac``).
+     - dac bench prints the load current at balance at every corner. It reads
+       0.26 uA at tt because the outputs have not settled at the strobe, which
+       is an open failure in ``doc/failures.rst``.
+   * - R2
+     - The kit's ``sf`` is fast NMOS with slow PMOS.
+     - From ss_cold to sf_cold the pair's margin to the lvt load drop
+       shrinks by about 0.1 V, to about zero.
+     - serious
+     - sf_cold is the headroom corner. The lvt loads are wide at low
+       overdrive, and the benches print the pair's saturation margin.
+     - core_cal and core_psr at sf_cold (pair margin printed by core_psr and
+       the column bench).
+   * - R3
+     - Every offset trial repeated the calibration.
+     - About 2.7 hours of CI on 8 cores.
+     - serious
+     - ``sense_cal`` has force and code inputs. Each sample calibrates once and
+       holds its code for its searches in the same ngspice process.
+     - The bench CPU table in the README.
+   * - R4
+     - The planted DAC fault (MSB of 15 units) failed no row.
+     - Codes 15 and 16 coincide, the largest step stays 2 units.
+     - serious
+     - An MSB of 20 units, which leaves a 10-unit step.
+     - Not planted yet. Listed in ``signoff/pending``.
+   * - R5
+     - A single inverter after each logic output flipped trim and cal_fire.
+     - The search ran to a rail and the preamplifier stayed on.
+     - serious
+     - Every logic output reaches its block through a two-inverter
+       ``ctldrv``.
+     - column bench at tt (errors, cal_code, idd_ua).
+   * - R6
+     - One wordline driver could not write or read a checkerboard.
+     - Only one cell was ever written.
+     - serious
+     - Sixteen wordline drivers. All 16 rows are written and read, and the
+       load columns hold the opposite phase from the start.
+     - column bench (errors, flipped_cells).
+   * - R7
+     - A wordline pulse with 100 ps edges cannot give a 60 mV split.
+     - The narrowest pulse left 200 to 370 mV.
+     - serious
+     - 20 ps wordline edges, the width found to 1 ps, the wordline peak
+       printed beside the split, and the split taken on DL and DLB at the
+       strobe.
+     - column bench (wl_width_ps, wl_peak_v, split_mv).
+   * - R8
+     - Three calibration fires in a row merged into one pulse.
+     - One decision was sampled three times.
+     - serious
+     - Each decision has its own half-cycle cal_fire pulse.
+     - Logic testbench (three rising edges per bit), column bench
+       (cal_cycles).
+   * - R9
+     - The ripple bench could not reach the worst phase.
+     - Inputs from a source at the corner VDD never exceed VDD.
+     - serious
+     - The inputs are precharged from the rippling VDD and released before
+       the window, and one phase puts a falling edge between release and
+       strobe.
+     - core_psr (checked by the bench for each phase).
+   * - R10
+     - Calibration could start on an unsettled bias.
+     - A wrong MSB leaves up to 16 steps of error.
+     - serious
+     - rst_n rises 1 us after VDD reaches its value in every bench.
+     - column and core benches (VDD ramp), bias_start.
+   * - R11
+     - The search truncated, leaving up to a full step.
+     - The 2 mV stretch row was out of reach by construction.
+     - minor
+     - A half-step cell steered against the search during calibration only.
+     - core_cal (stretch row).
+   * - R12
+     - The dac bench left out the drawn core.
+     - The trim rows would be judged without the latch.
+     - minor
+     - The dac bench instantiates ``sense_core``.
+     - dac bench.
+   * - R13
+     - Precharge and select lines were driven from bench sources.
+     - idd_ua would read about 18 uA low.
+     - minor
+     - ``ctldrv`` buffers inside the IP drive those lines, with an estimated
+       pre_b line load.
+     - column bench (idd_ua).
+   * - R14
+     - A two-vote majority fault cannot be caught by a noiseless model.
+     - Every decision agrees.
+     - minor
+     - The logic testbench gives disagreeing votes (1, 0, 0 and 0, 1, 1).
+     - Logic testbench (``make test-logic``). The model bench and the
+       planted fault are not built yet.
+   * - R15
+     - Searches could reuse a failed measure.
+     - A stale figure would be printed.
+     - minor
+     - Each measure clears its vector first and a failed measure is an
+       error.
+     - ``tests/tcl`` (spicepipe tests).
+   * - R16
+     - The step floor was too low.
+     - 15.5 x 1.61 mV is under 25 mV.
+     - minor
+     - The step must lie between 1.62 and 2.0 mV.
+     - dac bench (step_mv, range_mv).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 7 22 19
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The trim is set at power-up, but no bench checked the offset after
+       the temperature changed.
+     - A part with 20 mV offset calibrated at -40 C moves by about 3.6 mV at
+       125 C, to 4.4 mV with the half-step residual.
+     - serious
+     - core_cal keeps each sample's code and measures it at the other
+       temperature extreme too (both at tt), in the same ngspice process.
+       offset_res_mv is the largest magnitude of all of them.
+     - Row residual_after_temperature_change of this project, and
+       offset_residual.
+   * - S2
+     - DL and DLB kept the last access's data when the column changed.
+     - A write leaves DL at 0 V. Charge sharing into the next selected
+       bitline pulls it down by about 0.36 V, far more than the 60 mV
+       signal.
+     - serious
+     - ``calsw`` precharges DL and DLB whenever pre_b is low as well as
+       during calibration.
+     - Row other_column_read of this project: the column bench writes
+       column 0, then reads the opposite value from column 1, with the
+       selects off between the accesses.
+   * - S3
+     - Cells that flip under a full wordline pulse were never detected.
+     - A write opens 15 load cells with precharged bitlines, and the bench
+       read back only the written column.
+     - serious
+     - The column bench counts every cell whose state changed without being
+       written, and applies a full-length read pulse to the accessed column
+       before reading it again.
+     - Rows load_cell_flips and full_pulse_read of this project.
