@@ -3,12 +3,17 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set context [bench::context column]
+
+# options
+# The split at the strobe also moves with the trim code and the data, which
+# are not known before calibration, so the width search aims 5 mV under the
+# 60 mV the read-error run must keep.
 set options [bench::options $argv {
     rows 16
     width_ps 0
     width_min_ps 8
     width_max_ps 40
-    split_target_mv 60
+    split_target_mv 55
 }]
 set vdd [dict get $context vdd]
 set rows [dict get $options rows]
@@ -240,8 +245,11 @@ proc read_cycle {t column row expected kind wl_width} {
     set sense [expr {$t + 0.65 + $wl_width}]
     step sae $sense $vdd
     step sae [expr {$sense + 3.5}] 0
-    step sel$column [expr {$t + 5}] 0
-    step pre_b [expr {$t + 5.5}] 0
+
+    # deselect and precharge only after the strobe, also after a long pulse
+    set release [expr {max($t + 5, $sense + 3)}]
+    step sel$column $release 0
+    step pre_b [expr {$release + 0.5}] 0
     lappend reads [dict create start $t row $row expected $expected kind $kind sense $sense]
 }
 
@@ -398,14 +406,17 @@ foreach read $reads {
     if {$kind ne "full_pulse"} {
         set split [measure split$index "find split at=$t_lclk"]
         set split_worst [expr {max($split_worst, abs($split) * 1000)}]
+        bench::say "read $index ($kind, row $row) split [format %.1f [expr {$split * 1000}]] mV"
         set peak [measure peak$index "max v(xdut.wl$row) from=$t0 to=[expr {$t0 + 2e-9}]"]
         set wl_peak [expr {max($wl_peak, $peak)}]
-        if {$previous >= 0 && $expected != $previous} {
+
+        # wordline to data, where a correct decision changed Q
+        if {$previous >= 0 && $decided == $expected && $decided != $previous} {
             set t_read [measure t_read$index "trig v(xdut.wl$row) val=$half rise=1 td=$t0 targ v(q) val=$half cross=1 td=$t0"]
             set t_read_worst [expr {max($t_read_worst, $t_read * 1e9)}]
         }
     }
-    set previous $expected
+    set previous $decided
 }
 
 # cells whose state changed without being written

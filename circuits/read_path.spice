@@ -1,4 +1,5 @@
 * Read path top level
+* Written by circuits/read_path.tcl, edit that script instead.
 .subckt read_path WL_IN0 WL_IN1 WL_IN2 WL_IN3 WL_IN4 WL_IN5 WL_IN6 WL_IN7 WL_IN8 WL_IN9 WL_IN10 WL_IN11 WL_IN12 WL_IN13 WL_IN14 WL_IN15 PRE_B SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 WE D SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL CAL_FIRE IREF Q VDD VSS
 
 * wordline drivers
