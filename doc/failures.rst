@@ -55,19 +55,34 @@ the same size) are now steered to the opposite output, so both outputs carry
 the same drain capacitance at every code. The units were also shrunk to
 W 1, L 1, which brought each output from about 110 fF to 90 fF.
 
+Preamplifier outputs kept the last decision
+-------------------------------------------
+Once the window closed, nothing drove the preamplifier outputs, which drifted
+back towards VDD only through the loads' subthreshold current. Each decision
+therefore started where the previous one left off. In the column bench the
+split at the strobe came out 4 to 7 mV larger than in the wordline-width
+deck, which starts from rest, and the largest split reached 63.9 mV at tt
+against a search target of 60 mV. PMOS switches and an equalizer now reset
+both outputs to VDD while EN is low. The same run afterwards gave splits of
+52.7 to 53.6 mV for a 54.6 mV width deck at tt.
+
 Preamplifier strobed before its common mode settles (open)
 ----------------------------------------------------------
 The auxiliary sources take 80 % of each side's current, so only the remaining
 20 % slews the outputs down from VDD when the window opens, into about 90 fF a
-side. At tt the outputs are still near 1.58 V at the strobe, 1.63 ns after the
-window opens, where the design point is about 1.23 V. The lvt loads then carry
-about 0.26 uA instead of 10 uA and an auxiliary source is out of saturation by
-about 50 mV (dac bench at tt). The core still reads and calibrates correctly at
-tt, because calibration and reads share the timing, and the step and range rows
-pass there. But the step then depends on the strobe time rather than on
-2 I_unit / gm, so it will not track over the corners. The fix planned next is
-to hold the outputs at their operating level while the window is closed, or to
-cut the output capacitance further. This is listed in ``signoff/pending``.
+side. At tt the outputs are still well above their design point of about
+1.23 V at the strobe, 1.63 ns after the window opens. In run 2 (see the
+attempts below) the dac bench read an lvt load current at balance of 0.25 uA
+at tt, under 0.001 uA at ss_cold and sf_cold, and 8.6 and 12.3 uA at ff_hot
+and fs_hot, against the 10 uA designed, with the auxiliary source 12 to 96 mV
+out of saturation. The core reads and calibrates correctly at every corner,
+because calibration and reads share the timing. But the step is then set by
+the strobe time rather than by 2 I_unit / gm, so it does not track over the
+corners, and trim_step, trim_range, t_read, offset_residual and supply_ripple
+miss at one or more corners. The fix planned next is to bring the outputs to
+their operating level before the strobe, either by holding them there while
+the window is closed or by cutting the output capacitance further. These rows
+are listed in ``signoff/pending``.
 
 Window opening kicks the data lines (open)
 ------------------------------------------
@@ -77,9 +92,75 @@ calibration switch holds the lines at VDD, so the common mode at the strobe
 differs between calibration and reads. The common-mode row (150 mV) moved the
 offset by only 0.05 mV at tt, so this is recorded, not yet fixed.
 
+Bias start-up bench fell behind the references
+----------------------------------------------
+The references of the bias were changed to the units the preamplifier and DAC
+now use (auxiliary unit W 4, L 1 and DAC unit W 1, L 1), but the start-up
+bench kept the old test mirrors. Its DAC unit mirror then read 0.06 uA, which
+the bench takes for a core that never started, and every corner reported the
+3 us window. The bench's test mirrors and consumer loads now follow the
+references.
+
 Model binning of fingered devices
 ---------------------------------
 A single narrow device with many fingers can fall into a different model bin
 than the single-finger reference unit it is meant to copy. In the bias, one
 nf=20 device carried 16 % more current than twenty separate W 0.5 units.
 Mirrors now use separate devices, or fingers of exactly the reference width.
+
+Attempts on rows not yet met
+----------------------------
+Each attempt names what was changed, the figure it gave and the run that gave
+it. "Run 1" is the whole sign-off of the second commit of this history
+(a976dc7), "run 2" that of the third (824e546), both on the schematic, at the
+five corners. The other runs were single benches at tt in a scratch folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Row
+     - Attempt
+     - Figure and run
+   * - trim_step
+     - Strobe 0.98 ns after the window opens, DAC unit IREF/30.
+     - 2.9 mV at tt (scratch dac search, codes 15 to 17)
+   * - trim_step
+     - Strobe 1.30 ns after the window opens.
+     - 2.1 mV at tt (same scratch search)
+   * - trim_step
+     - Strobe 1.63 ns after the window opens.
+     - 1.81 mV at tt (same scratch search). Run 1 at ss_cold gave no value,
+       because the latch was left unresolved. Run 2 (outputs reset between
+       windows): 2.74 mV at sf_cold, 1.77 mV at tt.
+   * - trim_range
+     - As trim_step.
+     - Run 1: no value at ss_cold. Run 2: 23.5 mV at ss_cold, 27.2 mV at tt.
+   * - t_read
+     - Strobe 1.63 ns after the window opens.
+     - Run 1: 3.15 ns at ss_cold, 2.18 ns at tt.
+   * - t_read
+     - Outputs reset between windows.
+     - Run 2: 3.12 ns at ss_cold, 2.18 ns at tt.
+   * - read_split
+     - Width search aimed at 60 mV.
+     - Run 1: 66.4 mV at sf_cold, 63.9 mV at tt.
+   * - read_split
+     - Outputs reset between windows, search aimed at 55 mV.
+     - Run 2: 57.2 mV at sf_cold, 53.6 mV at tt. Met.
+   * - offset_residual
+     - First cut.
+     - Run 1: 21.6 mV at ff_hot sample 6.
+   * - offset_residual
+     - Outputs reset between windows.
+     - Run 2: 36.7 mV at ff_hot sample 9, 11.5 mV at tt (sample 11, at -40 C).
+   * - supply_ripple
+     - First cut.
+     - Run 1: 4.82 mV at sf_cold sample 3.
+   * - supply_ripple
+     - Outputs reset between windows.
+     - Run 2: 4.50 mV at ff_hot sample 5, 2.11 mV at tt.
+
+These rows all trace to the open failures above, mainly the preamplifier that
+is strobed before its common mode settles, so the next attempts change the
+preamplifier rather than the timing again.
