@@ -39,7 +39,7 @@ Every figure below comes from one whole sign-off run on the schematic (`signoff 
 | Cells flipped without a write (project row) | 0 | 0 | 0 | every corner | met |
 | Offset before trim (stretch, reported) | | 20.6 mV | 30.7 mV | ff_hot sample 6 | reported |
 
-Every missed row above stands in `signoff/pending` with its figure and cause. The main cause is a design failure still open, the preamplifier being strobed before its outputs settle, which is described in `doc/failures.rst` with every attempt made on each missed row. The column bench also prints, at tt, a wordline width of 15 ps for the 60 mV split (wordline peak 1.90 V), calibrated code 15, an lvt load current of 0.42 uA at the last calibration strobe and a pair saturation margin of 511 mV.
+The verdict of that run, with `signoff/pending` applied, is `SIGNOFF OPEN`: every missed row above stands there with its figure and cause. The main cause is a design failure still open, the preamplifier being strobed before its outputs settle, which is described in `doc/failures.rst` with every attempt made on each missed row. The column bench also prints, at tt, a wordline width of 15 ps for the 60 mV split (wordline peak 1.90 V), calibrated code 15, an lvt load current of 0.42 uA at the last calibration strobe and a pair saturation margin of 511 mV.
 
 ## Sign-off
 
@@ -87,7 +87,7 @@ Each bench is run by `signoff` at each corner and sample, in its own folder, wit
 | dac | Tcl, forced codes, trip point at all 32 codes | step_mv, range_mv | 5 | tt 192 s, ss_cold 190 s, ff_hot 197 s, sf_cold 294 s, fs_hot 248 s |
 | bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 | 0.5 to 0.7 s (1 us ramp), 5.1 to 5.5 s (100 us ramp) |
 
-The whole sign-off took 2452 s of wall-clock time for its spec check on eight cores (41 minutes). CI_TIME
+The whole sign-off took 2452 s of wall-clock time for its spec check on eight cores (41 minutes). `.ci/run` on a clean clone of commit 0cc98ea took 2144 s in all (36 minutes on eight cores), of which 2132 s were the sign-off's spec check, and ended with `SIGNOFF OPEN`.
 
 ## Repository
 
