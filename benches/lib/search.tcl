@@ -2,19 +2,23 @@
 
 namespace eval search {}
 
+# one decision of the caller's caller, which must be 0 or 1
+proc search::ask {decide x} {
+    set decision [uplevel 2 [list {*}$decide $x]]
+    if {$decision ni {0 1}} {
+        error "search: decision '$decision' is not 0 or 1"
+    }
+    return $decision
+}
+
 # bisect a monotonic decision between lo and hi down to resolution
 # The decision at lo and at hi must differ, else the trip point is out of range.
 proc search::trip {decide lo hi resolution {limit 40}} {
     if {!($hi > $lo) || !($resolution > 0)} {
         error "search: bad window $lo .. $hi or resolution $resolution"
     }
-    set at_lo [uplevel 1 [list {*}$decide $lo]]
-    set at_hi [uplevel 1 [list {*}$decide $hi]]
-    foreach decision [list $at_lo $at_hi] {
-        if {$decision ni {0 1}} {
-            error "search: decision '$decision' is not 0 or 1"
-        }
-    }
+    set at_lo [search::ask $decide $lo]
+    set at_hi [search::ask $decide $hi]
     if {$at_lo == $at_hi} {
         error "search: no trip point between $lo and $hi (both decide $at_lo)"
     }
@@ -24,11 +28,7 @@ proc search::trip {decide lo hi resolution {limit 40}} {
             error "search: no convergence after $limit trials"
         }
         set middle [expr {($lo + $hi) / 2.0}]
-        set decision [uplevel 1 [list {*}$decide $middle]]
-        if {$decision ni {0 1}} {
-            error "search: decision '$decision' is not 0 or 1"
-        }
-        if {$decision == $at_lo} {
+        if {[search::ask $decide $middle] == $at_lo} {
             set lo $middle
         } else {
             set hi $middle
@@ -42,14 +42,7 @@ proc search::bracket {decide guess width maximum} {
     set lo [expr {$guess - $width}]
     set hi [expr {$guess + $width}]
     while {1} {
-        set at_lo [uplevel 1 [list {*}$decide $lo]]
-        set at_hi [uplevel 1 [list {*}$decide $hi]]
-        foreach decision [list $at_lo $at_hi] {
-            if {$decision ni {0 1}} {
-                error "search: decision '$decision' is not 0 or 1"
-            }
-        }
-        if {$at_lo != $at_hi} {
+        if {[search::ask $decide $lo] != [search::ask $decide $hi]} {
             break
         }
         set width [expr {$width * 2.0}]
