@@ -12,6 +12,7 @@ LOGIC_SOURCES := rtl/sense_cal_cosim.v rtl/sense_cal.sv
 # Expected smoke results, which follow the threshold in tests/logic/sense_cal_smoke.cir
 SMOKE_TRIM := 11
 SMOKE_CYCLES := 23
+SMOKE_RELEASES := 5
 
 .PHONY: logic test-logic test-benches signoff test clean
 
@@ -47,6 +48,8 @@ test-logic: logic
 		|| { echo "test-logic: smoke trim is not $(SMOKE_TRIM)"; exit 1; }
 	@grep -qx 'smoke: cycles_to_done = $(SMOKE_CYCLES)' $(LOGIC_BUILD)/sense_cal_smoke.log \
 		|| { echo "test-logic: smoke cycles to done is not $(SMOKE_CYCLES)"; exit 1; }
+	@grep -qx 'smoke: cal_rel_rises = $(SMOKE_RELEASES)' $(LOGIC_BUILD)/sense_cal_smoke.log \
+		|| { echo "test-logic: smoke cal_rel rises are not $(SMOKE_RELEASES)"; exit 1; }
 	@echo "test-logic: passed"
 
 test-benches:

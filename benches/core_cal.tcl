@@ -6,6 +6,7 @@ set context [bench::context core_cal]
 set options [bench::options $argv {release_ns 2 resolution_mv 0.05}]
 set started [clock milliseconds]
 set temperature [dict get $context temp]
+set sample [regexp {_sample_\d+$} [dict get $context corner]]
 
 # list the other temperature extremes
 set others {}
@@ -19,7 +20,7 @@ proc figure_name {temperature} {
     return "residual_[string map {- m} [format %g $temperature]]_mv"
 }
 
-corebench::start $context core_cal.cir "* Sense core calibration"
+corebench::start $context core_cal.cir "* Sense core calibration" [corebench::op_saves]
 if {[catch {
     # calibrate once from the supply ramp
     set calibration [corebench::calibrate]
@@ -51,6 +52,9 @@ if {[catch {
             corebench::set_temperature $point
         }
         set result [corebench::trip 0.0 [expr {4 * $width}] $resolution]
+        if {$point == $temperature} {
+            set residual_drive [dict get $result drive]
+        }
         lassign [corebench::probe [dict get $result drive] {i(vreference_meter)}] current
         set residual [expr {[dict get $result split] * 1e3}]
         dict set residuals $point $residual
@@ -67,7 +71,46 @@ if {[catch {
             error "the reference current moved by [format %.2g [expr {$drift * 100}]]% from $temperature C to $point C"
         }
     }
-    set worst [search::worst [dict values $residuals]]
+    # codes on either side of the calibrated one, back at the run temperature
+    corebench::set_temperature $temperature
+    set nearest $code
+    set nearest_trip [dict get $residuals $temperature]
+    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+        if {$neighbour < 0 || $neighbour > 31} {
+            continue
+        }
+        corebench::force_code $neighbour
+        set result [corebench::trip [expr {$residual_drive + ($neighbour - $code) * -1.8e-3 / $gain}] [expr {2 * $width}] $resolution]
+        set trip [expr {[dict get $result split] * 1e3}]
+        bench::say "trip [format %.3f $trip] mV at code $neighbour"
+        if {abs($trip) < abs($nearest_trip)} {
+            set nearest $neighbour
+            set nearest_trip $trip
+        }
+    }
+
+    # operating point at the strobe of a trial at balance, against the settled one
+    corebench::force_code $code
+    # The settled point comes from another process, which draws other mismatch, so
+    # a mismatch sample compares only with itself at the strobe.
+    set strobe_point [corebench::window_point $residual_drive]
+    set balance [corebench::trial $residual_drive]
+    if {$sample} {
+        set settled $strobe_point
+    } else {
+        set settled [corebench::settled $context $code [dict get $balance split]]
+    }
+    set rows [corebench::op_rows $strobe_point $settled]
+    set window [expr {([dict get $balance strobe] - [dict get $balance open]) * 1e9}]
+    foreach name [dict keys $strobe_point] {
+        set text "$name [format %.4g [dict get $strobe_point $name]] at the strobe"
+        if {!$sample} {
+            append text ", [format %.4g [dict get $settled $name]] settled"
+        }
+        bench::say $text
+    }
+
+    set worst [dict get $residuals $temperature]
     set cross [search::worst [lmap point $others {dict get $residuals $point}]]
 } message]} {
     corebench::stop
@@ -81,6 +124,26 @@ bench::figure offset_res_mv [expr {abs($worst)}]
 bench::figure offset_res_cross_mv [expr {abs($cross)}]
 bench::figure cal_code $code %d
 bench::figure cal_cycles [dict get $calibration cycles] %.1f
+bench::figure nearest_code $nearest %d
+bench::figure code_miss [expr {abs($code - $nearest)}] %d
+if {!$sample} {
+    bench::figure load_dev_pct [dict get $rows load_dev_pct]
+    bench::figure cm_dev_mv [dict get $rows cm_dev_mv]
+}
+bench::figure sat_margin_mv [dict get $rows sat_margin_mv]
+dict for {source margin} [dict get $rows margins] {
+    bench::figure margin_${source}_mv $margin
+}
+bench::figure load_ua [expr {abs([dict get $strobe_point load_p_ua]) * 1e6}]
+bench::figure settled_load_ua [expr {abs([dict get $settled load_p_ua]) * 1e6}]
+bench::figure common_v [dict get $rows common_v]
+bench::figure settled_common_v [dict get $rows settled_common_v]
+foreach net {vbp vbu vop} {
+    bench::figure ${net}_v [dict get $strobe_point ${net}_v]
+    bench::figure settled_${net}_v [dict get $settled ${net}_v]
+}
+bench::figure dl_drop_mv [expr {[dict get $balance drop] * 1e3}]
+bench::figure strobe_delay_ns $window
 dict for {point residual} $residuals {
     bench::figure [figure_name $point] $residual
 }

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] lib corebench.tcl]
 
 set context [bench::context core_psr]
 set options [bench::options $argv {release_ns 20 resolution_mv 0.05 common_mv -150}]
-set pair_vds {@m.xcore.xpre.xm1.msky130_fd_pr__nfet_01v8[vds]}
-set pair_vdsat {@m.xcore.xpre.xm1.msky130_fd_pr__nfet_01v8[vdsat]}
+set pair_vds {@m.xcore.xpre.xmp1.msky130_fd_pr__nfet_01v8[vds]}
+set pair_vdsat {@m.xcore.xpre.xmp1.msky130_fd_pr__nfet_01v8[vdsat]}
 set started [clock milliseconds]
 set release [expr {[dict get $options release_ns] * 1e-9}]
 set target [expr {[dict get $options common_mv] * 1e-3}]

@@ -4,13 +4,10 @@ source [file join [file dirname [info script]] lib corebench.tcl]
 
 set context [bench::context dac]
 set options [bench::options $argv {release_ns 2 resolution_mv 0.05}]
-set load {@m.xcore.xpre.xl1.msky130_fd_pr__pfet_01v8_lvt[id]}
-set aux_vds {@m.xcore.xpre.xa1.msky130_fd_pr__pfet_01v8[vds]}
-set aux_vdsat {@m.xcore.xpre.xa1.msky130_fd_pr__pfet_01v8[vdsat]}
 set started [clock milliseconds]
 
 # start the sense core with its logic
-corebench::start $context dac.cir "* Trim DAC transfer" [list $load $aux_vds $aux_vdsat]
+corebench::start $context dac.cir "* Trim DAC transfer" [corebench::op_saves]
 corebench::set_condition [expr {[dict get $options release_ns] * 1e-9}]
 
 # scale the search to the coupling of the drive into the lines
@@ -43,7 +40,7 @@ if {[catch {
 
     # probe the balance point at code 16
     corebench::force_code 16
-    lassign [corebench::probe [lindex $drives 16] [list $load $aux_vds $aux_vdsat]] load_current vds vdsat
+    set point [corebench::window_point [lindex $drives 16]]
     set figures [corebench::dac_figures $trips]
 } message]} {
     corebench::stop
@@ -57,5 +54,5 @@ bench::figure step_mv [dict get $figures step]
 bench::figure range_mv [dict get $figures range]
 bench::figure trip15_mv [lindex $trips 15]
 bench::figure trip16_mv [lindex $trips 16]
-bench::figure load_current_ua [expr {abs($load_current) * 1e6}]
-bench::figure aux_headroom_mv [expr {(abs($vds) - abs($vdsat)) * 1e3}]
+bench::figure load_current_ua [expr {abs([dict get $point load_p_ua]) * 1e6}]
+bench::figure aux_headroom_mv [expr {(abs([dict get $point aux_p_vds]) - abs([dict get $point aux_p_vdsat])) * 1e3}]

@@ -1,37 +1,81 @@
 * Preamplifier with auxiliary sources
-.subckt preamp INP INN OUTP OUTN EN EN_B VBN VBC VBP VDD VSS
+.subckt preamp INP INN OUTP OUTN PRE_EN PRE_EN_B EN VBN VBC VBP VOP VDD VSS
 
-* input pair, 50 uA a side, gm about 0.56 mS for a 1.8 mV trim step
-XM1 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-XM2 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* input pair, five w 2 segments a side at 10 uA each
+* Same L and current per width as the bias core's reference device, so gm follows 1/R.
+XMP1 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMP2 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMP3 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMP4 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMP5 OUTN INP S VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMN1 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMN2 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMN3 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMN4 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMN5 OUTP INN S VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* tail, 20 VBN units cascoded, switched between the two
-* A switch at the top dumped the floating pair source into the discharged
-* cascode node and threw both outputs down by 0.5 V at turn-on. At the bottom
-* it left the tail nodes floating to arbitrary levels.
-XMC S VBC M VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
-XMEN M EN T VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMT T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+* cascode, 100 uA
+XMC1 S VBC M VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMC2 S VBC M VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMC3 S VBC M VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMC4 S VBC M VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMC5 S VBC M VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMC6 S VBC M VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMC7 S VBC M VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMC8 S VBC M VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMC9 S VBC M VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMC10 S VBC M VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* diode loads, 10 uA a side at low overdrive
-* Drop stays about 0.35 V below the pair's body-raised threshold with inputs at VDD.
-XL1 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XL2 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* tail switch, between cascode and tail so the tail rests with its drain at VSS
+XMEN M PRE_EN T VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* auxiliary sources, 8 VBP units (W 4, L 1) of 5 uA a side
-XA1 AN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=36.64 ps=45.8
-XA2 AP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=36.64 ps=45.8
+* tail, twenty core units
+XMT1 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT2 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT3 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT4 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT5 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT6 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT7 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT8 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT9 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMT10 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
+
+* diode loads, 10 uA a side, opened at the source between windows
+* The drop of about 0.47 V stays well under the pair's body-raised threshold with inputs at VDD.
+XL1 OUTN OUTN LN VDD sky130_fd_pr__pfet_01v8_lvt w=4 nf=2 l=0.35 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XL2 OUTP OUTP LP VDD sky130_fd_pr__pfet_01v8_lvt w=4 nf=2 l=0.35 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XLS1 LN PRE_EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLS2 LP PRE_EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* auxiliary sources, eight core units (40 uA) a side, 80 % of the side
+XAN1 AN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=2 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XAN2 AN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=2 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XAN3 AN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=2 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XAN4 AN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=2 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XAP1 AP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=2 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XAP2 AP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=2 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XAP3 AP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=2 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XAP4 AP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=2 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * auxiliary enables at the drains, so their drop does not move the current
-* EN_B falls a few stages after EN rises, so the full pair current first
-* pulls both outputs down from VDD.
-XSA1 OUTN EN_B AN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSA2 OUTP EN_B AP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSA1 OUTN PRE_EN_B AN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSA2 OUTP PRE_EN_B AP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output reset while the window is closed
-* Without it the outputs drift back towards VDD only through the loads'
-* subthreshold current, so each decision started where the last one left off.
-XRS1 OUTN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRS2 OUTP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRSQ OUTP EN OUTN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* hold the outputs at VOP until EN, through the pre-window phase
+* The charge that the switches at PRE_EN dump into the outputs then goes to the
+* VOP capacitor instead of being slewed away by the 20 % of the current that the
+* loads can take.
+XHN OUTN EN VOP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHP OUTP EN VOP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* equalize the outputs until EN
+XEQ OUTP EN OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cancel the charge that the tail and auxiliary sources put on their bias nets
+* The tail drain rising at turn-on lifts VBN by about 9 fC and the auxiliary
+* drains falling pull VBP down by about 5 fC. Equal and opposite steps from the
+* enables keep both within a few mV, so the window opens on the settled currents.
+XCN VBN PRE_EN_B sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCP VBP PRE_EN sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 .ends preamp

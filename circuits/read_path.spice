@@ -1,6 +1,6 @@
 * Read path top level
 * Written by circuits/read_path.tcl, edit that script instead.
-.subckt read_path WL_IN0 WL_IN1 WL_IN2 WL_IN3 WL_IN4 WL_IN5 WL_IN6 WL_IN7 WL_IN8 WL_IN9 WL_IN10 WL_IN11 WL_IN12 WL_IN13 WL_IN14 WL_IN15 PRE_B SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 WE D SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL CAL_FIRE IREF Q VDD VSS
+.subckt read_path WL_IN0 WL_IN1 WL_IN2 WL_IN3 WL_IN4 WL_IN5 WL_IN6 WL_IN7 WL_IN8 WL_IN9 WL_IN10 WL_IN11 WL_IN12 WL_IN13 WL_IN14 WL_IN15 PRE_B SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 WE D SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL CAL_REL CAL_FIRE IREF Q VDD VSS
 
 * wordline drivers
 xwl0 WL_IN0 WL0 VDD VSS wldrv
@@ -50,6 +50,7 @@ xdt2 TRIM2 t2 t2_unused VDD VSS ctldrv
 xdt1 TRIM1 t1 t1_unused VDD VSS ctldrv
 xdt0 TRIM0 t0 t0_unused VDD VSS ctldrv
 xdcal CAL cal_i cal_unused VDD VSS ctldrv
+xdrel CAL_REL rel_i rel_unused VDD VSS ctldrv
 xdfire CAL_FIRE fire_i fire_unused VDD VSS ctldrv
 
 * columns, column 0 is the accessed one and 1 to 15 are its loads
@@ -93,10 +94,10 @@ xm15 bl15 blb15 sel15 sel_b15 DL DLB VDD VSS colmux
 CDL DL VSS 15f
 CDLB DLB VSS 15f
 xwr d_i we_i DL DLB VDD VSS wrdrv
-xcs cal_i pre_bi DL DLB VDD VSS calsw
+xcs cal_i rel_i pre_en en pre_bi DL DLB VDD VSS calsw
 
 * sense amplifier
-xbias IREF vbn vbc vbp vbu vbs VDD VSS bias
-xtimer SAE fire_i en en_b lclk VDD VSS sense_timer
-xsc DL DLB t4 t3 t2 t1 t0 cal_i en en_b lclk vbn vbc vbp vbu vbs Q qb VDD VSS sense_core
+xbias IREF vbn vbc vbp vbu vbs vop VDD VSS bias
+xtimer SAE fire_i pre_en pre_en_b en lclk vbn VDD VSS sense_timer
+xsc DL DLB t4 t3 t2 t1 t0 cal_i pre_en pre_en_b en lclk vbn vbc vbp vbu vbs vop Q qb VDD VSS sense_core
 .ends read_path

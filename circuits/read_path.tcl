@@ -13,7 +13,7 @@ proc range {count} { set items {}; for {set i 0} {$i < $count} {incr i} { lappen
 emit "* Read path top level"
 emit "* Written by circuits/read_path.tcl, edit that script instead."
 set ports [concat [lmap r [range $rows] {string cat WL_IN $r}] PRE_B [lmap c [range $columns] {string cat SEL $c}] \
-    WE D SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL CAL_FIRE IREF Q VDD VSS]
+    WE D SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL CAL_REL CAL_FIRE IREF Q VDD VSS]
 emit ".subckt read_path [join $ports { }]"
 
 # wordline drivers
@@ -33,6 +33,7 @@ emit "xdd D d_i d_unused VDD VSS ctldrv"
 emit "\n* logic output buffers"
 foreach b {4 3 2 1 0} { emit "xdt$b TRIM$b t$b t${b}_unused VDD VSS ctldrv" }
 emit "xdcal CAL cal_i cal_unused VDD VSS ctldrv"
+emit "xdrel CAL_REL rel_i rel_unused VDD VSS ctldrv"
 emit "xdfire CAL_FIRE fire_i fire_unused VDD VSS ctldrv"
 
 # columns and mux
@@ -48,10 +49,10 @@ emit "* Estimated wire, 16 columns at a 4.6 um pitch, 74 um of met2 at about 0.2
 emit "CDL DL VSS 15f"
 emit "CDLB DLB VSS 15f"
 emit "xwr d_i we_i DL DLB VDD VSS wrdrv"
-emit "xcs cal_i pre_bi DL DLB VDD VSS calsw"
+emit "xcs cal_i rel_i pre_en en pre_bi DL DLB VDD VSS calsw"
 emit "\n* sense amplifier"
-emit "xbias IREF vbn vbc vbp vbu vbs VDD VSS bias"
-emit "xtimer SAE fire_i en en_b lclk VDD VSS sense_timer"
-emit "xsc DL DLB t4 t3 t2 t1 t0 cal_i en en_b lclk vbn vbc vbp vbu vbs Q qb VDD VSS sense_core"
+emit "xbias IREF vbn vbc vbp vbu vbs vop VDD VSS bias"
+emit "xtimer SAE fire_i pre_en pre_en_b en lclk vbn VDD VSS sense_timer"
+emit "xsc DL DLB t4 t3 t2 t1 t0 cal_i pre_en pre_en_b en lclk vbn vbc vbp vbu vbs vop Q qb VDD VSS sense_core"
 emit ".ends read_path"
 close $out

@@ -8,6 +8,7 @@ module sense_cal (
   input  logic [4:0] code,
   output logic [4:0] trim,
   output logic       cal,
+  output logic       cal_rel,
   output logic       cal_fire,
   output logic       done
 );
@@ -32,6 +33,7 @@ module sense_cal (
   logic       fire_rise;
   logic       fire_fall;
   logic       fire_next;
+  logic       release_lines;
   logic       majority;
 
   // Synchronise reset release
@@ -96,9 +98,17 @@ module sense_cal (
     if (!rst_sync_n) fire_fall <= 1'b0;
     else             fire_fall <= fire_rise;
 
+  // Release the data lines half a cycle ahead of each pulse
+  // fire_next already shows whether the coming rising edge fires. Decisions in consecutive cycles
+  // share the falling edge between them, so the lines stay released from the first to the last.
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) release_lines <= 1'b0;
+    else             release_lines <= fire_next;
+
   // Drive outputs
   // The two fire flops switch on opposite clock edges, so the XOR never sees both inputs move together.
   assign cal_fire = !forced && (fire_rise ^ fire_fall);
+  assign cal_rel  = !forced && release_lines;
   assign trim     = forced ? code : result;
   assign done     = forced || finished;
   assign cal      = !done;

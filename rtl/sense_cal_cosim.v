@@ -2,7 +2,7 @@
 
 module sense_cal_cosim (
   input  wire [8:0] in_vec,
-  output wire [7:0] out_vec
+  output wire [8:0] out_vec
 );
 
   sense_cal core (
@@ -11,8 +11,9 @@ module sense_cal_cosim (
     .q        (in_vec[6]),
     .\force   (in_vec[5]),
     .code     (in_vec[4:0]),
-    .trim     (out_vec[7:3]),
-    .cal      (out_vec[2]),
+    .trim     (out_vec[8:4]),
+    .cal      (out_vec[3]),
+    .cal_rel  (out_vec[2]),
     .cal_fire (out_vec[1]),
     .done     (out_vec[0])
   );

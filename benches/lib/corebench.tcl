@@ -26,8 +26,8 @@ proc corebench::timeline {release} {
     dict set timing release $release
     dict set timing step [expr {$release + 0.3e-9}]
     dict set timing sae [expr {$release + 0.6e-9}]
-    dict set timing sae_off [expr {$release + 4.0e-9}]
-    dict set timing stop [expr {$release + 5.0e-9}]
+    dict set timing sae_off [expr {$release + 5.6e-9}]
+    dict set timing stop [expr {$release + 6.6e-9}]
     return $timing
 }
 
@@ -43,8 +43,8 @@ proc corebench::deck_body {context library saves} {
     append body ".model in_bridge adc_bridge in_low=$half in_high=$half rise_delay=100p fall_delay=100p\n"
     append body ".model out_bridge dac_bridge out_low=0 out_high=$vdd out_undef=$half t_rise=100p t_fall=100p\n"
     append body "Ain \[rst_a clk_a q force_a c4_a c3_a c2_a c1_a c0_a\] \[rst_n clk q_d force c4 c3 c2 c1 c0\] in_bridge\n"
-    append body "Acal \[rst_n clk q_d force c4 c3 c2 c1 c0\] \[t4 t3 t2 t1 t0 cal cal_fire done\] sense_cal\n"
-    append body "Aout \[t4 t3 t2 t1 t0 cal cal_fire done\] \[t4_a t3_a t2_a t1_a t0_a cal_a fire_a done_a\] out_bridge\n\n"
+    append body "Acal \[rst_n clk q_d force c4 c3 c2 c1 c0\] \[t4 t3 t2 t1 t0 cal cal_rel cal_fire done\] sense_cal\n"
+    append body "Aout \[t4 t3 t2 t1 t0 cal cal_rel cal_fire done\] \[t4_a t3_a t2_a t1_a t0_a cal_a rel_a fire_a done_a\] out_bridge\n\n"
 
     append body "* Logic sources, changed between runs by alter\n"
     append body "Vrst rst_s 0 PWL(0 0 1 0)\nRrst rst_s rst_a 50\n"
@@ -70,6 +70,7 @@ proc corebench::deck_body {context library saves} {
         append body "Xdrv$bit t${bit}_a trim$bit trim${bit}_b vdd 0 ctldrv\n"
     }
     append body "Xdrvcal cal_a cal_d cal_d_b vdd 0 ctldrv\n"
+    append body "Xdrvrel rel_a rel_d rel_d_b vdd 0 ctldrv\n"
     append body "Xdrvfire fire_a fire_d fire_d_b vdd 0 ctldrv\n\n"
 
     append body "* Sense cycle sources\n"
@@ -77,24 +78,25 @@ proc corebench::deck_body {context library saves} {
     append body "Vsae sae_s 0 PWL(0 0 1 0)\nRsae sae_s sae 50\n\n"
 
     append body "* Input drive\n"
-    append body "* The split is set by steps coupled into the released lines, so the line\n"
-    append body "* capacitance stays that of the bitline estimate plus the coupling caps. The\n"
+    append body "* The drive steps into the lines as calsw releases them at EN, as the wordline\n"
+    append body "* does in a read, so the split and every offset grow together. The\n"
     append body "* trip variable is V(DL)-V(DLB) measured at the LCLK rising edge.\n"
-    append body "Vdrivep drivep_s 0 PWL(0 0 1 0)\nRdrivep drivep_s drivep 50\n"
-    append body "Vdriven driven_s 0 PWL(0 0 1 0)\nRdriven driven_s driven 50\n"
+    append body "Vsetp setp 0 DC 0\nVsetn setn 0 DC 0\n"
+    append body "Bdrivep drivep_s 0 V=v(setp)*0.5*(1+tanh(20*(v(xcalsw.on_b)-$half)))\nRdrivep drivep_s drivep 50\n"
+    append body "Bdriven driven_s 0 V=v(setn)*0.5*(1+tanh(20*(v(xcalsw.on_b)-$half)))\nRdriven driven_s driven 50\n"
     append body "Ccouplep drivep dl [format %g $couple_cap]\n"
     append body "Ccouplen driven dlb [format %g $couple_cap]\n"
     append body "Cdl dl 0 [format %g $line_cap] \$ bitline and data line estimate\n"
     append body "Cdlb dlb 0 [format %g $line_cap] \$ bitline and data line estimate\n\n"
 
     append body "* Blocks\n"
-    append body "Xbias iref vbn vbc vbp vbu vbs vdd 0 bias\n"
-    append body "Xtimer sae fire_d en en_b lclk vdd 0 sense_timer\n"
-    append body "Xcalsw cal_d pre_b dl dlb vdd 0 calsw\n"
-    append body "Xcore dl dlb trim4 trim3 trim2 trim1 trim0 cal_d en en_b lclk vbn vbc vbp vbu vbs q qb vdd 0 sense_core\n\n"
+    append body "Xbias iref vbn vbc vbp vbu vbs vop vdd 0 bias\n"
+    append body "Xtimer sae fire_d pre_en pre_en_b en lclk vbn vdd 0 sense_timer\n"
+    append body "Xcalsw cal_d rel_d pre_en en pre_b dl dlb vdd 0 calsw\n"
+    append body "Xcore dl dlb trim4 trim3 trim2 trim1 trim0 cal_d pre_en pre_en_b en lclk vbn vbc vbp vbu vbs vop q qb vdd 0 sense_core\n\n"
 
     append body ".option klu\n"
-    append body ".save v(vdd) v(dl) v(dlb) v(lclk) v(q) v(qb) v(sae) v(pre_b) v(rst_a) v(done_a) v(cal_a)"
+    append body ".save v(vdd) v(dl) v(dlb) v(lclk) v(en) v(q) v(qb) v(sae) v(pre_b) v(rst_a) v(done_a) v(cal_a)"
     append body " v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) i(vreference_meter)"
     foreach item $saves {
         append body " $item"
@@ -276,12 +278,8 @@ proc corebench::trial {drive {fresh 0}} {
         return [dict get $trials $key]
     }
     set common [dict get $condition common]
-    set step [dict get $timing step]
-    set ramp_end [expr {$step + 100e-12}]
-    set positive [expr {$common + $drive / 2.0}]
-    set negative [expr {$common - $drive / 2.0}]
-    corebench::alter "@vdrivep\[pwl\] = [corebench::pwl [list 0 0 $step 0 $ramp_end $positive]]"
-    corebench::alter "@vdriven\[pwl\] = [corebench::pwl [list 0 0 $step 0 $ramp_end $negative]]"
+    corebench::alter "@vsetp\[dc\] = [expr {$common + $drive / 2.0}]"
+    corebench::alter "@vsetn\[dc\] = [expr {$common - $drive / 2.0}]"
     corebench::transient [dict get $timing stop]
 
     # read the lines at the strobe
@@ -291,11 +289,11 @@ proc corebench::trial {drive {fresh 0}} {
     set line_p [spicepipe::measure $chan line_p "FIND v(dl) AT=$strobe"]
     set line_n [spicepipe::measure $chan line_n "FIND v(dlb) AT=$strobe"]
     set precharge [spicepipe::measure $chan precharge "FIND v(dl) AT=[dict get $timing release]"]
+    set open [spicepipe::measure $chan open "WHEN v(en)=$half RISE=1 FROM=$sae"]
 
-    # take the common mode as the window opens, since the pair's kickback
-    # pulls both lines down by about 150 mV before the strobe
-    set common [spicepipe::measure $chan common_p "FIND v(dl) AT=$sae"]
-    set common [expr {($common + [spicepipe::measure $chan common_n "FIND v(dlb) AT=$sae"]) / 2.0 - $precharge}]
+    # common mode of the lines as the window opens and at the strobe
+    set at_open [expr {([spicepipe::measure $chan open_p "FIND v(dl) AT=$open"] + [spicepipe::measure $chan open_n "FIND v(dlb) AT=$open"]) / 2.0}]
+    set common [expr {($line_p + $line_n) / 2.0 - $precharge}]
 
     # check the code the logic delivered
     set code 0
@@ -315,7 +313,8 @@ proc corebench::trial {drive {fresh 0}} {
         error "corebench: latch unresolved at drive $drive (Q $q V, QB $qb V)"
     }
     set result [dict create split [expr {$line_p - $line_n}] decision [expr {$q > $qb ? 1 : 0}] \
-        strobe $strobe common $common precharge $precharge]
+        strobe $strobe open $open common $common precharge $precharge \
+        drop [expr {$at_open - ($line_p + $line_n) / 2.0}]]
     dict set trials $key $result
     return $result
 }
@@ -392,8 +391,8 @@ proc corebench::calibrate {} {
     corebench::alter "@vpre\[pwl\] = [corebench::pwl {0 0 1 0}]"
     corebench::alter "@vsae\[pwl\] = [corebench::pwl {0 0 1 0}]"
     corebench::alter "@vripple\[pulse\] = [corebench::pwl {0 0 0 200p 200p 2.3n 5n}]"
-    corebench::alter "@vdrivep\[pwl\] = [corebench::pwl {0 0 1 0}]"
-    corebench::alter "@vdriven\[pwl\] = [corebench::pwl {0 0 1 0}]"
+    corebench::alter "@vsetp\[dc\] = 0"
+    corebench::alter "@vsetn\[dc\] = 0"
     foreach bit {4 3 2 1 0} {
         corebench::alter "@vc$bit\[pwl\] = [corebench::pwl {0 0 1 0}]"
     }
@@ -437,4 +436,98 @@ proc corebench::offset_pretrim {trip15 trip16} {
         }
     }
     return [expr {abs(($trip15 + $trip16) / 2.0)}]
+}
+
+# operating point quantities of the sense core, as ngspice expressions
+proc corebench::op_expressions {} {
+    set nfet msky130_fd_pr__nfet_01v8
+    set pfet msky130_fd_pr__pfet_01v8
+    set expressions [dict create \
+        load_p_ua "@m.xcore.xpre.xl2.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
+        load_n_ua "@m.xcore.xpre.xl1.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
+        outp_v v(xcore.outp) outn_v v(xcore.outn) vbp_v v(vbp) vbu_v v(vbu) vop_v v(vop)]
+    foreach {name device} [list tail xpre.xmt1.$nfet cascode xpre.xmc1.$nfet aux_p xpre.xap1.$pfet \
+            aux_n xpre.xan1.$pfet unit xdac.xu4_1.$pfet sink xdac.xkp1.$nfet] {
+        dict set expressions ${name}_vds "@m.xcore.$device\[vds\]"
+        dict set expressions ${name}_vdsat "@m.xcore.$device\[vdsat\]"
+    }
+    return $expressions
+}
+
+proc corebench::op_saves {} {
+    return [dict values [corebench::op_expressions]]
+}
+
+# the operating point at the strobe of a fresh trial
+proc corebench::window_point {drive} {
+    set expressions [corebench::op_expressions]
+    set values [corebench::probe $drive [dict values $expressions]]
+    set result [dict create]
+    foreach name [dict keys $expressions] value $values {
+        dict set result $name $value
+    }
+    return $result
+}
+
+# the settled operating point with the window held open, from a DC analysis in its own process
+# Held enables stand in for the timer here only, so the currents are those of a
+# window that never closes. The inputs sit at the trip split about VDD.
+proc corebench::settled {context code split} {
+    set vdd [dict get $context vdd]
+    set body "* Settled operating point\n"
+    append body "Vdd vdd 0 $vdd\nVbench bench 0 $vdd\nVreference reference 0 1.2\n"
+    append body "XRreference reference reference_meter 0 sky130_fd_pr__res_high_po w=0.35 l=119.5\n"
+    append body "Vreference_meter reference_meter 0 0\nFreference bench iref Vreference_meter 1\n"
+    append body "Vdl dl 0 [expr {$vdd + $split / 2.0}]\nVdlb dlb 0 [expr {$vdd - $split / 2.0}]\n"
+    append body "Vpre_en pre_en 0 $vdd\nVpre_en_b pre_en_b 0 0\nVen en 0 $vdd\nVlclk lclk 0 0\nVcal cal 0 0\n"
+    foreach bit {4 3 2 1 0} {
+        append body "Vtrim$bit trim$bit 0 [expr {(($code >> $bit) & 1) * $vdd}]\n"
+    }
+    append body "Xbias iref vbn vbc vbp vbu vbs vop vdd 0 bias\n"
+    append body "Xcore dl dlb trim4 trim3 trim2 trim1 trim0 cal pre_en pre_en_b en lclk vbn vbc vbp vbu vbs vop q qb vdd 0 sense_core\n"
+    set deck [bench::deck $context settled.cir "* Settled operating point" $body]
+    set chan [spicepipe::start $deck]
+    set result [dict create]
+    if {[catch {
+        spicepipe::run $chan "op"
+        dict for {name expression} [corebench::op_expressions] {
+            dict set result $name [spicepipe::value $chan $expression]
+        }
+    } message]} {
+        spicepipe::stop $chan
+        error "corebench: settled operating point failed: $message"
+    }
+    spicepipe::stop $chan
+    return $result
+}
+
+# compare the strobe with the settled point: load current, output common mode, saturation margins
+proc corebench::op_rows {strobe settled} {
+    foreach point [list $strobe $settled] {
+        foreach name [dict keys [corebench::op_expressions]] {
+            if {![dict exists $point $name] || ![string is double -strict [dict get $point $name]]
+                    || [catch {expr {[dict get $point $name] + 0.0}}]} {
+                error "corebench: operating point value '$name' is missing or not a number"
+            }
+        }
+    }
+    set load_deviation 0.0
+    foreach side {p n} {
+        set settled_load [expr {abs([dict get $settled load_${side}_ua])}]
+        if {$settled_load <= 0} {
+            error "corebench: the settled load $side carries no current"
+        }
+        set deviation [expr {abs(abs([dict get $strobe load_${side}_ua]) / $settled_load - 1.0) * 100.0}]
+        set load_deviation [expr {max($load_deviation, $deviation)}]
+    }
+    set common [expr {([dict get $strobe outp_v] + [dict get $strobe outn_v]) / 2.0}]
+    set settled_common [expr {([dict get $settled outp_v] + [dict get $settled outn_v]) / 2.0}]
+    set margins [dict create]
+    foreach source {tail cascode aux_p aux_n unit sink} {
+        dict set margins $source [expr {(abs([dict get $strobe ${source}_vds]) - abs([dict get $strobe ${source}_vdsat])) * 1e3}]
+    }
+    return [dict create load_dev_pct $load_deviation \
+        cm_dev_mv [expr {abs($common - $settled_common) * 1e3}] \
+        common_v $common settled_common_v $settled_common \
+        sat_margin_mv [tcl::mathfunc::min {*}[dict values $margins]] margins $margins]
 }

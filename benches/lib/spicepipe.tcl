@@ -43,11 +43,26 @@ proc spicepipe::send {chan command} {
 
 # run a command that must not report an error
 proc spicepipe::run {chan command} {
-    set out [spicepipe::send $chan $command]
+    return [spicepipe::check $command [spicepipe::send $chan $command]]
+}
+
+# refuse output that reports an error
+# A failed gmin or source stepping counts only when no later stepping completed,
+# since ngspice then tries the next method and a completed one gives a true
+# operating point.
+proc spicepipe::check {command out} {
+    set stepping_failed {}
     foreach line $out {
-        if {[regexp -nocase {^\s*(error|fatal)|timestep too small|singular matrix|failed} $line]} {
+        if {[regexp -nocase {stepping failed} $line]} {
+            set stepping_failed $line
+        } elseif {[regexp -nocase {stepping completed} $line]} {
+            set stepping_failed {}
+        } elseif {[regexp -nocase {^\s*(error|fatal)|timestep too small|singular matrix|failed} $line]} {
             error "spicepipe: '$command' failed: $line"
         }
+    }
+    if {$stepping_failed ne {}} {
+        error "spicepipe: '$command' failed: $stepping_failed"
     }
     return $out
 }

@@ -16,10 +16,10 @@ Ain [rst_a clk_a low_a low_a low_a low_a low_a low_a] [rst_n clk force c4 c3 c2 
 .model in_bridge adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
 
 * Calibration logic
-Acal [rst_n clk q force c4 c3 c2 c1 c0] [t4 t3 t2 t1 t0 cal cal_fire done] sense_cal
+Acal [rst_n clk q force c4 c3 c2 c1 c0] [t4 t3 t2 t1 t0 cal cal_rel cal_fire done] sense_cal
 
 * Bridge outputs
-Aout [t4 t3 t2 t1 t0 cal cal_fire done] [t4_a t3_a t2_a t1_a t0_a cal_a fire_a done_a] out_bridge
+Aout [t4 t3 t2 t1 t0 cal cal_rel cal_fire done] [t4_a t3_a t2_a t1_a t0_a cal_a rel_a fire_a done_a] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 
 * Test-only comparator and latch
@@ -41,6 +41,13 @@ meas tran t_done WHEN v(done_a)=0.5 RISE=1
 meas tran code_end FIND v(code_a) AT=690n
 meas tran cal_end FIND v(cal_a) AT=690n
 
+* Count cal_rel rises
+* The comparison is written gt because the control language reads > as output redirection.
+let high = v(rel_a) gt 0.5
+let last = length(high) - 1
+let steps = high[1,last] * (1 - high[0,last - 1])
+let releases = floor(mean(steps) * length(steps) + 0.5)
+
 * Report results
 let cycles = floor((t_done - t_edge0) / 20n + 0.5)
 let trim = floor(code_end + 0.5)
@@ -48,6 +55,7 @@ echo "smoke: done $&t_done s, edge 0 $&t_edge0 s"
 echo "smoke: cal at end $&cal_end"
 echo "smoke: trim = $&trim"
 echo "smoke: cycles_to_done = $&cycles"
+echo "smoke: cal_rel_rises = $&releases"
 quit
 .endc
 

@@ -15,6 +15,7 @@ module sense_cal_tb;
   logic [4:0] code = 5'b00000;
   logic [4:0] trim;
   logic       cal;
+  logic       cal_rel;
   logic       cal_fire;
   logic       done;
 
@@ -26,6 +27,7 @@ module sense_cal_tb;
     .code     (code),
     .trim     (trim),
     .cal      (cal),
+    .cal_rel  (cal_rel),
     .cal_fire (cal_fire),
     .done     (done)
   );
@@ -86,7 +88,54 @@ module sense_cal_tb;
   // Look for unknown outputs just after every clock edge
   always @(clk) if (monitor) begin
     #1;
-    if (^{trim, cal, cal_fire, done} === 1'bx) unknown_count++;
+    if (^{trim, cal, cal_rel, cal_fire, done} === 1'bx) unknown_count++;
+  end
+
+  // Watch every clock edge from the first one
+  // rst_n starts low without an edge, so the first rising clock edge is what resets the block.
+  int unknown_total = 0;
+  int release_in_reset = 0;
+  int release_rises = 0;
+
+  initial begin
+    @(posedge clk);
+    forever begin
+      #1;
+      if (^{trim, cal, cal_rel, cal_fire, done} === 1'bx) unknown_total++;
+      if (!rst_n && cal_rel !== 1'b0) release_in_reset++;
+      @(clk);
+    end
+  end
+
+  always @(posedge cal_rel) release_rises++;
+
+  // Record release timing
+  // Samples are taken a quarter cycle after every clock edge, one for each half cycle after release.
+  localparam int SLOTS = 128;
+  bit   tracking = 1'b0;
+  real  release_rise[0:63];
+  real  release_fall[0:63];
+  int   release_rise_count = 0;
+  int   release_fall_count = 0;
+  logic release_sample[0:SLOTS-1];
+
+  always @(posedge cal_rel) if (tracking) begin
+    if (release_rise_count < 64) release_rise[release_rise_count] = $realtime - release_edge;
+    release_rise_count++;
+  end
+
+  always @(negedge cal_rel) if (tracking) begin
+    if (release_fall_count < 64) release_fall[release_fall_count] = $realtime - release_edge;
+    release_fall_count++;
+  end
+
+  always @(clk) begin
+    int slot;
+    #(PERIOD / 4);
+    if (tracking) begin
+      slot = $rtoi(($realtime - release_edge) / (PERIOD / 2));
+      if (slot >= 0 && slot < SLOTS) release_sample[slot] = cal_rel;
+    end
   end
 
   // Expected result from the same vote rule
@@ -111,11 +160,13 @@ module sense_cal_tb;
     #3 rst_n = 1'b0;
     #1;
     if (force_code)
-      check(cal === 1'b0 && trim === code && done === 1'b1 && cal_fire === 1'b0,
-            $sformatf("forced reset state: cal=%b trim=%b done=%b cal_fire=%b", cal, trim, done, cal_fire));
+      check(cal === 1'b0 && trim === code && done === 1'b1 && cal_fire === 1'b0 && cal_rel === 1'b0,
+            $sformatf("forced reset state: cal=%b trim=%b done=%b cal_fire=%b cal_rel=%b",
+                      cal, trim, done, cal_fire, cal_rel));
     else
-      check(cal === 1'b1 && trim === 5'b10000 && done === 1'b0 && cal_fire === 1'b0,
-            $sformatf("reset state: cal=%b trim=%b done=%b cal_fire=%b", cal, trim, done, cal_fire));
+      check(cal === 1'b1 && trim === 5'b10000 && done === 1'b0 && cal_fire === 1'b0 && cal_rel === 1'b0,
+            $sformatf("reset state: cal=%b trim=%b done=%b cal_fire=%b cal_rel=%b",
+                      cal, trim, done, cal_fire, cal_rel));
     repeat (3) @(posedge clk);
     #7 rst_n = 1'b1;
     @(posedge clk);
@@ -129,6 +180,15 @@ module sense_cal_tb;
     int fire_cycle;
     bit timing_ok;
     bit width_ok;
+    bit cover_ok;
+    bit rise_ok;
+    bit fall_ok;
+    bit low_ok;
+    bit expect_high[0:SLOTS-1];
+    int slot;
+    int last_slot;
+    int runs;
+    int ends;
     logic [4:0] final_trim;
 
     $display("run %s", name);
@@ -139,8 +199,12 @@ module sense_cal_tb;
     fire_without_cal = 0;
     done_rise = -1.0;
     unknown_count = 0;
+    release_rise_count = 0;
+    release_fall_count = 0;
+    for (int k = 0; k < SLOTS; k++) release_sample[k] = 1'bx;
     monitor = 1'b1;
     reset_and_release();
+    tracking = 1'b1;
 
     // Run with a cycle bound
     cycle = 0;
@@ -155,6 +219,8 @@ module sense_cal_tb;
     repeat (10) @(posedge clk);
     #1;
     monitor = 1'b0;
+    tracking = 1'b0;
+    last_slot = $rtoi(($realtime - release_edge) / (PERIOD / 2)) - 1;
 
     check(done === 1'b1, $sformatf("%s: done never rose within %0d cycles", name, CYCLE_LIMIT));
     check(done_rise == DONE_CYCLE * PERIOD,
@@ -180,13 +246,65 @@ module sense_cal_tb;
     check(width_ok, $sformatf("%s: every pulse lasts half a cycle", name));
 
     check(fire_without_cal == 0, $sformatf("%s: %0d pulses with cal low", name, fire_without_cal));
+
+    // Compare cal_rel with the pulses seen
+    // A pulse on the rising edge right after another one keeps cal_rel high across the shared falling edge.
+    for (int k = 0; k < SLOTS; k++) expect_high[k] = 1'b0;
+    cover_ok = 1'b1;
+    rise_ok = 1'b1;
+    fall_ok = 1'b1;
+    runs = 0;
+    ends = 0;
+    for (int i = 0; i < fire_count && i < 64; i++) begin
+      slot = $rtoi(fire_start[i] / (PERIOD / 2) + 0.5);
+      if (slot >= 1 && slot < SLOTS) begin
+        expect_high[slot - 1] = 1'b1;
+        expect_high[slot] = 1'b1;
+        if (release_sample[slot - 1] !== 1'b1 || release_sample[slot] !== 1'b1) begin
+          cover_ok = 1'b0;
+          $display("  pulse %0d: cal_rel was %b before it and %b during it", i,
+                   release_sample[slot - 1], release_sample[slot]);
+        end
+      end
+      if (i == 0 || fire_start[i] - fire_start[i - 1] != PERIOD) begin
+        if (runs >= release_rise_count || release_rise[runs] != fire_start[i] - PERIOD / 2) begin
+          rise_ok = 1'b0;
+          $display("  pulse %0d: no cal_rel rise at cycle %0.3f", i, (fire_start[i] - PERIOD / 2) / PERIOD);
+        end
+        runs++;
+      end
+      if (i == fire_count - 1 || fire_start[i + 1] - fire_start[i] != PERIOD) begin
+        if (ends >= release_fall_count || release_fall[ends] != fire_start[i] + fire_width[i]) begin
+          fall_ok = 1'b0;
+          $display("  pulse %0d: no cal_rel fall at cycle %0.3f", i, (fire_start[i] + fire_width[i]) / PERIOD);
+        end
+        ends++;
+      end
+    end
+    check(cover_ok, $sformatf("%s: cal_rel high for half a cycle before every pulse and throughout it", name));
+    check(rise_ok && release_rise_count == runs,
+          $sformatf("%s: %0d cal_rel rises, expected %0d, each half a cycle before a pulse", name,
+                    release_rise_count, runs));
+    check(fall_ok && release_fall_count == ends,
+          $sformatf("%s: %0d cal_rel falls, expected %0d, each on the edge that ends a pulse", name,
+                    release_fall_count, ends));
+
+    low_ok = 1'b1;
+    for (int k = 0; k <= last_slot && k < SLOTS; k++)
+      if (!expect_high[k] && release_sample[k] !== 1'b0) begin
+        low_ok = 1'b0;
+        $display("  cal_rel was %b in half cycle %0d", release_sample[k], k);
+      end
+    check(low_ok, $sformatf("%s: cal_rel low after release, in every update cycle and after done", name));
     check(final_trim == expected, $sformatf("%s: trim %0d, reference %0d", name, final_trim, expected));
     if (!use_votes)
       check(final_trim == threshold, $sformatf("%s: trim %0d, threshold %0d", name, final_trim, threshold));
-    check(trim == final_trim && done === 1'b1 && cal === 1'b0,
-          $sformatf("%s: outputs did not hold after done (trim=%b done=%b cal=%b)", name, trim, done, cal));
+    check(trim == final_trim && done === 1'b1 && cal === 1'b0 && cal_rel === 1'b0,
+          $sformatf("%s: outputs did not hold after done (trim=%b done=%b cal=%b cal_rel=%b)",
+                    name, trim, done, cal, cal_rel));
     check(unknown_count == 0, $sformatf("%s: %0d samples with unknown outputs", name, unknown_count));
-    $display("  trim %0d (%b), done after %0.0f cycles, %0d pulses", final_trim, final_trim, done_rise / PERIOD, fire_count);
+    $display("  trim %0d (%b), done after %0.0f cycles, %0d pulses, %0d line releases",
+             final_trim, final_trim, done_rise / PERIOD, fire_count, release_rise_count);
   endtask
 
   task automatic run_threshold(input int value);
@@ -204,6 +322,7 @@ module sense_cal_tb;
   // Hold a code through reset with force high
   task automatic run_force();
     int rises;
+    int releases;
     int bad;
     $display("run force");
     monitor = 1'b1;
@@ -213,16 +332,19 @@ module sense_cal_tb;
     reset_and_release();
 
     rises = fire_count;
+    releases = release_rises;
     bad = 0;
     for (int cycle = 0; cycle < CYCLE_LIMIT; cycle++) begin
       if (cycle == 20) code = 5'b11001;
       @(negedge clk);
-      if (trim !== code || cal !== 1'b0 || cal_fire !== 1'b0 || done !== 1'b1) bad++;
+      if (trim !== code || cal !== 1'b0 || cal_fire !== 1'b0 || cal_rel !== 1'b0 || done !== 1'b1) bad++;
     end
     monitor = 1'b0;
 
-    check(bad == 0, $sformatf("force: %0d cycles where trim did not follow code or cal, cal_fire, done were wrong", bad));
+    check(bad == 0,
+          $sformatf("force: %0d cycles where trim did not follow code or cal, cal_rel, cal_fire, done were wrong", bad));
     check(fire_count == rises, "force: cal_fire pulsed");
+    check(release_rises == releases, "force: cal_rel rose");
     check(unknown_count == 0, $sformatf("force: %0d samples with unknown outputs", unknown_count));
     force_code = 1'b0;
   endtask
@@ -234,10 +356,14 @@ module sense_cal_tb;
     threshold = 5;
     reset_and_release();
     repeat (12) @(posedge clk);
-    #4 rst_n = 1'b0;
+    #4;
+    check(cal_fire === 1'b1 && cal_rel === 1'b1,
+          $sformatf("abort: no decision under way before reset (cal_fire=%b cal_rel=%b)", cal_fire, cal_rel));
+    rst_n = 1'b0;
     #1;
-    check(cal === 1'b1 && trim === 5'b10000 && done === 1'b0 && cal_fire === 1'b0,
-          $sformatf("abort: outputs not reset at once (cal=%b trim=%b done=%b cal_fire=%b)", cal, trim, done, cal_fire));
+    check(cal === 1'b1 && trim === 5'b10000 && done === 1'b0 && cal_fire === 1'b0 && cal_rel === 1'b0,
+          $sformatf("abort: outputs not reset at once (cal=%b trim=%b done=%b cal_fire=%b cal_rel=%b)",
+                    cal, trim, done, cal_fire, cal_rel));
   endtask
 
   initial begin
@@ -259,6 +385,11 @@ module sense_cal_tb;
     run_force();
     run_abort();
     run_threshold(22);
+
+    // Check the whole run from the first clock edge
+    $display("run whole-run checks");
+    check(unknown_total == 0, $sformatf("%0d clock edges with unknown outputs since the first one", unknown_total));
+    check(release_in_reset == 0, $sformatf("%0d clock edges in reset with cal_rel not low", release_in_reset));
 
     if (failed > 0) $fatal(1, "sense_cal testbench failed");
     $finish;

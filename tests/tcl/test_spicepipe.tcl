@@ -21,6 +21,13 @@ harness::raises "missing vector raises" {spicepipe::value $chan nothing_here} {n
 harness::raises "failed command raises" {spicepipe::run $chan "meas tran broken WHEN v(nowhere)=1"} {failed}
 spicepipe::stop $chan
 
+# operating point stepping, failed unless a later method completed
+set recovered {"Note: Starting dynamic gmin stepping" "Warning: Dynamic gmin stepping failed" "Note: Starting true gmin stepping" "Note: True gmin stepping completed"}
+harness::check "stepping that recovers is accepted" [expr {[llength [spicepipe::check op $recovered]] == 4}]
+harness::raises "stepping that never recovers raises" {spicepipe::check op [lrange $recovered 0 2]} {Dynamic gmin stepping failed}
+harness::raises "a later failure still raises" {spicepipe::check op [concat $recovered {"Warning: source stepping failed"}]} {source stepping failed}
+harness::raises "an error after recovery raises" {spicepipe::check op [concat $recovered {"Error: no convergence"}]} {no convergence}
+
 # refuse a missing or broken deck
 harness::raises "missing deck raises" {spicepipe::start [file join $cases no_such_deck.cir]} {missing}
 set broken [file join [pwd] spicepipe_broken.cir]
