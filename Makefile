@@ -14,7 +14,7 @@ SMOKE_TRIM := 11
 SMOKE_CYCLES := 23
 SMOKE_RELEASES := 5
 
-.PHONY: logic test-logic test-benches signoff test clean
+.PHONY: logic test-logic test-benches signoff test clean dac-mismatch
 
 logic: $(LOGIC_LIB)
 
@@ -67,6 +67,10 @@ signoff: logic
 	@cat signoff/pending
 
 test: test-logic test-benches signoff
+
+# Largest DAC step over five mismatch samples at tt, outside CI because it takes about 20 minutes
+dac-mismatch: logic
+	signoff sim signoff/read_path.toml dac --corner tt --samples 5 | tee $(BUILD)/dac_mismatch.log
 
 clean:
 	rm -rf $(BUILD)

@@ -6,7 +6,10 @@ set context [bench::context core_cal]
 set options [bench::options $argv {release_ns 2 resolution_mv 0.05}]
 set started [clock milliseconds]
 set temperature [dict get $context temp]
-set sample [regexp {_sample_\d+$} [dict get $context corner]]
+# a mismatch sample, from the models' own switch in the run's header
+set handle [open [dict get $context header]]
+set sample [regexp -line {^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} [read $handle]]
+close $handle
 
 # list the other temperature extremes
 set others {}

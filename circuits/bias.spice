@@ -46,7 +46,7 @@ XR2 foot VSS VSS sky130_fd_pr__res_high_po w=0.35 l=380 $ about 380 kOhm, foot n
 
 * replica of one preamplifier half at half width
 XMR1 r1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load switch, half width, held on
-XMR2 VOP VOP r1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a load at I_T
+XMR2 VOP VOP r1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ half a load at I_T
 XMR3 VOP VDD vcs VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair unit at I_T, gate at the precharged input level
 XMR4 vcs VBC r2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail cascode unit
 XMR5 r2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit

@@ -42,9 +42,11 @@ XMT9 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 
 XMT10 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * diode loads, 10 uA a side, opened at the source between windows
-* The drop of about 0.47 V stays well under the pair's body-raised threshold with inputs at VDD.
-XL1 OUTN OUTN LN VDD sky130_fd_pr__pfet_01v8_lvt w=4 nf=2 l=0.35 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XL2 OUTP OUTP LP VDD sky130_fd_pr__pfet_01v8_lvt w=4 nf=2 l=0.35 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* The drop of about 0.49 V stays well under the pair's body-raised threshold with
+* inputs at VDD. The width splits the headroom between the pair at sf_cold and the
+* auxiliary sources at the hot corners, which both keep about 70 mV.
+XL1 OUTN OUTN LN VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 nf=2 l=0.35 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+XL2 OUTP OUTP LP VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 nf=2 l=0.35 ad=0.5075 as=1.015 pd=4.08 ps=8.16
 XLS1 LN PRE_EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLS2 LP PRE_EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -65,12 +67,13 @@ XSA2 OUTP PRE_EN_B AP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * hold the outputs at VOP until EN, through the pre-window phase
 * The charge that the switches at PRE_EN dump into the outputs then goes to the
 * VOP capacitor instead of being slewed away by the 20 % of the current that the
-* loads can take.
-XHN OUTN EN VOP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XHP OUTP EN VOP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* loads can take. Low-threshold devices, because at 1.62 V and -40 C VOP sits
+* within a threshold of both rails and a plain transmission gate stays off.
+XHN OUTN EN VOP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHP OUTP EN VOP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * equalize the outputs until EN
-XEQ OUTP EN OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEQ OUTP EN OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cancel the charge that the tail and auxiliary sources put on their bias nets
 * The tail drain rising at turn-on lifts VBN by about 9 fC and the auxiliary

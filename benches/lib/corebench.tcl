@@ -95,7 +95,9 @@ proc corebench::deck_body {context library saves} {
     append body "Xcalsw cal_d rel_d pre_en en pre_b dl dlb vdd 0 calsw\n"
     append body "Xcore dl dlb trim4 trim3 trim2 trim1 trim0 cal_d pre_en pre_en_b en lclk vbn vbc vbp vbu vbs vop q qb vdd 0 sense_core\n\n"
 
-    append body ".option klu\n"
+    append body "* A 100 GOhm shunt on every node lets the operating point converge after a\n"
+    append body "* temperature change to -40 C, where the idle preamplifier nodes hang on leakage.\n"
+    append body ".option klu rshunt=1e11\n"
     append body ".save v(vdd) v(dl) v(dlb) v(lclk) v(en) v(q) v(qb) v(sae) v(pre_b) v(rst_a) v(done_a) v(cal_a)"
     append body " v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) i(vreference_meter)"
     foreach item $saves {
@@ -445,9 +447,11 @@ proc corebench::op_expressions {} {
     set expressions [dict create \
         load_p_ua "@m.xcore.xpre.xl2.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
         load_n_ua "@m.xcore.xpre.xl1.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
-        outp_v v(xcore.outp) outn_v v(xcore.outn) vbp_v v(vbp) vbu_v v(vbu) vop_v v(vop)]
-    foreach {name device} [list tail xpre.xmt1.$nfet cascode xpre.xmc1.$nfet aux_p xpre.xap1.$pfet \
-            aux_n xpre.xan1.$pfet unit xdac.xu4_1.$pfet sink xdac.xkp1.$nfet] {
+        outp_v v(xcore.outp) outn_v v(xcore.outn) vbp_v v(vbp) vbu_v v(vbu) vop_v v(vop) \
+        vbn_v v(vbn) vbc_v v(vbc) tail_ua "@m.xcore.xpre.xmt1.$nfet\[id\]"]
+    foreach {name device} [list pair_p xpre.xmn1.$nfet pair_n xpre.xmp1.$nfet tail xpre.xmt1.$nfet \
+            cascode xpre.xmc1.$nfet aux_p xpre.xap1.$pfet aux_n xpre.xan1.$pfet unit xdac.xu4_1.$pfet \
+            sink xdac.xkp1.$nfet] {
         dict set expressions ${name}_vds "@m.xcore.$device\[vds\]"
         dict set expressions ${name}_vdsat "@m.xcore.$device\[vdsat\]"
     }
@@ -523,7 +527,7 @@ proc corebench::op_rows {strobe settled} {
     set common [expr {([dict get $strobe outp_v] + [dict get $strobe outn_v]) / 2.0}]
     set settled_common [expr {([dict get $settled outp_v] + [dict get $settled outn_v]) / 2.0}]
     set margins [dict create]
-    foreach source {tail cascode aux_p aux_n unit sink} {
+    foreach source {pair_p pair_n tail cascode aux_p aux_n unit sink} {
         dict set margins $source [expr {(abs([dict get $strobe ${source}_vds]) - abs([dict get $strobe ${source}_vdsat])) * 1e3}]
     }
     return [dict create load_dev_pct $load_deviation \

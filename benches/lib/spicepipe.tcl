@@ -47,15 +47,15 @@ proc spicepipe::run {chan command} {
 }
 
 # refuse output that reports an error
-# A failed gmin or source stepping counts only when no later stepping completed,
-# since ngspice then tries the next method and a completed one gives a true
-# operating point.
+# A failed gmin or source stepping counts only when no later method completed,
+# since ngspice then tries the next one. The last is a transient from zero
+# supplies, whose end point serves as the operating point.
 proc spicepipe::check {command out} {
     set stepping_failed {}
     foreach line $out {
         if {[regexp -nocase {stepping failed} $line]} {
             set stepping_failed $line
-        } elseif {[regexp -nocase {stepping completed} $line]} {
+        } elseif {[regexp -nocase {stepping completed|transient op finished successfully} $line]} {
             set stepping_failed {}
         } elseif {[regexp -nocase {^\s*(error|fatal)|timestep too small|singular matrix|failed} $line]} {
             error "spicepipe: '$command' failed: $line"

@@ -26,6 +26,9 @@ set recovered {"Note: Starting dynamic gmin stepping" "Warning: Dynamic gmin ste
 harness::check "stepping that recovers is accepted" [expr {[llength [spicepipe::check op $recovered]] == 4}]
 harness::raises "stepping that never recovers raises" {spicepipe::check op [lrange $recovered 0 2]} {Dynamic gmin stepping failed}
 harness::raises "a later failure still raises" {spicepipe::check op [concat $recovered {"Warning: source stepping failed"}]} {source stepping failed}
+set ramped {"Warning: Dynamic gmin stepping failed" "Warning: source stepping failed" "Note: Transient op started" "Note: Transient op finished successfully"}
+harness::check "a finished transient operating point is accepted" [expr {[llength [spicepipe::check op $ramped]] == 4}]
+harness::raises "an unfinished transient operating point raises" {spicepipe::check op [lrange $ramped 0 2]} {source stepping failed}
 harness::raises "an error after recovery raises" {spicepipe::check op [concat $recovered {"Error: no convergence"}]} {no convergence}
 
 # refuse a missing or broken deck
