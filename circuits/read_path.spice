@@ -94,7 +94,7 @@ xm15 bl15 blb15 sel15 sel_b15 DL DLB VDD VSS colmux
 CDL DL VSS 15f
 CDLB DLB VSS 15f
 xwr d_i we_i DL DLB VDD VSS wrdrv
-xcs cal_i rel_i pre_en en pre_bi DL DLB VDD VSS calsw
+xcs cal_i rel_i pre_en pre_en_b pre_bi DL DLB VDD VSS calsw
 
 * sense amplifier
 xbias IREF vbn vbc vbp vbu vbs vop VDD VSS bias

@@ -49,7 +49,7 @@ emit "* Estimated wire, 16 columns at a 4.6 um pitch, 74 um of met2 at about 0.2
 emit "CDL DL VSS 15f"
 emit "CDLB DLB VSS 15f"
 emit "xwr d_i we_i DL DLB VDD VSS wrdrv"
-emit "xcs cal_i rel_i pre_en en pre_bi DL DLB VDD VSS calsw"
+emit "xcs cal_i rel_i pre_en pre_en_b pre_bi DL DLB VDD VSS calsw"
 emit "\n* sense amplifier"
 emit "xbias IREF vbn vbc vbp vbu vbs vop VDD VSS bias"
 emit "xtimer SAE fire_i pre_en pre_en_b en lclk vbn VDD VSS sense_timer"

@@ -156,7 +156,8 @@ Second review
      - serious
      - core_cal keeps each sample's code and measures it at the other
        temperature extreme too (both at tt), in the same ngspice process.
-       offset_res_mv is the largest magnitude of all of them.
+       offset_res_mv is the residual at the run's own temperature and
+       offset_res_cross_mv the largest at the other extremes.
      - Row residual_after_temperature_change of this project, and
        offset_residual.
    * - S2
@@ -179,3 +180,103 @@ Second review
        written, and applies a full-length read pulse to the accessed column
        before reading it again.
      - Rows load_cell_flips and full_pulse_read of this project.
+
+Review after the first build
+----------------------------
+
+The first build's waveforms at the strobe were read at this review, and the
+revised plan was checked again by a reviewer who had no part in it. Every
+finding came with a failing case from the first build's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 7 22 19
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The preamplifier was strobed while its outputs slewed from VDD.
+     - At the tt strobe the outputs were at 1.576 V and still falling, with
+       0.4 uA in each 10 uA load.
+     - serious
+     - The outputs rest at VOP from a replica load, the loads are opened at
+       their sources, and a pre-window phase turns everything on before EN
+       opens the equalizer and hold switches.
+     - Rows window_load_current, window_common_mode and window_saturation
+       (core_cal at every corner, against a DC operating point with the
+       window held open).
+   * - R18
+     - The pair's common source kicked the data lines.
+     - Both lines fell 130 to 150 mV before the strobe.
+     - serious
+     - ``calsw`` holds the lines through the pre-window phase, so the kick
+       lands on held lines, and releases them at EN. The common source is
+       not held between windows (see ``doc/failures.rst``).
+     - core_cal prints dl_drop_mv (window open to strobe). t_read in the
+       column bench.
+   * - R19
+     - Switching the auxiliary sources or DAC units dumped charge.
+     - Drain switches dump 12 to 16 fC into an output, source or gate
+       switches 70 to 480 fC onto VBP.
+     - serious
+     - DAC units and sinks never switch. The loads and auxiliary sources
+       turn on half way through the pre-window phase, after the tail, and
+       MIM steps from the enables cancel the charge on VBN and VBP.
+     - The window rows, with vbp_v and vbu_v printed beside their settled
+       values. bias_startup for the bias MIMs.
+   * - R20
+     - Three output time constants did not fit the read time.
+     - About 4.4 ns at ss_cold against 3.0 ns.
+     - serious
+     - Strobe about 1.4 time constants after EN, from delays biased by the
+       core. SAE leads the wordline by the pre-window phase.
+     - t_read (column bench, every corner). core_cal prints
+       strobe_delay_ns.
+   * - R21
+     - Calibration did not decide under a read's conditions.
+     - The lines were held or floated differently from a read.
+     - serious
+     - The logic's cal_rel releases the lines for each bit, ``calsw``
+       releases them at EN as in a read, and column 0 stays selected with
+       every wordline off during calibration.
+     - offset_residual, residual_after_temperature_change. core_cal prints
+       cal_code beside nearest_code.
+   * - R22
+     - The step did not track the constant-gm core.
+     - 1.77 mV at tt against 2.74 mV at sf_cold.
+     - serious
+     - The pair is made of the core reference device (W 1, L 1) at its
+       current per width, and the DAC unit is IREF/24.
+     - trim_step and trim_range (dac bench, every corner).
+   * - R23
+     - The DAC unit was in weak inversion.
+     - About 0.8 LSB of spread at the 15 to 16 carry.
+     - serious
+     - Units of W 1, L 4 in strong inversion.
+     - ``make dac-mismatch`` (largest step over five samples at tt, outside
+       CI). offset_residual.
+   * - R24
+     - A systematic offset shrinks the trim range.
+     - Claimed 23.1 mV at 1.62 mV a step.
+     - minor
+     - Partly wrong, because the range is measured from the middle of codes
+       15 and 16. The systematic offset stays under 2 mV.
+     - offset_pretrim (printed). core_cal without mismatch at every corner.
+   * - R25
+     - The supply-current budget missed the window's length.
+     - 131.9 uA measured with no breakdown.
+     - minor
+     - The window closes once the latch has decided, and the column bench
+       prints the current of each block group.
+     - supply_current and the idd_*_ua figures of the column bench.
+   * - R26
+     - CI passed 30 minutes.
+     - About 340 CPU-minutes with the column bench at 18 to 22 minutes.
+     - minor
+     - The column bench takes larger steps through the ramp and
+       calibration.
+     - CI time in the README.

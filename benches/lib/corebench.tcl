@@ -78,8 +78,8 @@ proc corebench::deck_body {context library saves} {
     append body "Vsae sae_s 0 PWL(0 0 1 0)\nRsae sae_s sae 50\n\n"
 
     append body "* Input drive\n"
-    append body "* The drive steps into the lines as calsw releases them at EN, as the wordline\n"
-    append body "* does in a read, so the split and every offset grow together. The\n"
+    append body "* The drive steps into the lines as calsw releases them, as the wordline does\n"
+    append body "* in a read, half a pre-window phase before EN. The\n"
     append body "* trip variable is V(DL)-V(DLB) measured at the LCLK rising edge.\n"
     append body "Vsetp setp 0 DC 0\nVsetn setn 0 DC 0\n"
     append body "Bdrivep drivep_s 0 V=v(setp)*0.5*(1+tanh(20*(v(xcalsw.on_b)-$half)))\nRdrivep drivep_s drivep 50\n"
@@ -92,7 +92,7 @@ proc corebench::deck_body {context library saves} {
     append body "* Blocks\n"
     append body "Xbias iref vbn vbc vbp vbu vbs vop vdd 0 bias\n"
     append body "Xtimer sae fire_d pre_en pre_en_b en lclk vbn vdd 0 sense_timer\n"
-    append body "Xcalsw cal_d rel_d pre_en en pre_b dl dlb vdd 0 calsw\n"
+    append body "Xcalsw cal_d rel_d pre_en pre_en_b pre_b dl dlb vdd 0 calsw\n"
     append body "Xcore dl dlb trim4 trim3 trim2 trim1 trim0 cal_d pre_en pre_en_b en lclk vbn vbc vbp vbu vbs vop q qb vdd 0 sense_core\n\n"
 
     append body "* A 100 GOhm shunt on every node lets the operating point converge after a\n"
