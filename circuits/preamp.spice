@@ -64,13 +64,16 @@ XAP4 AP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=2 l=0.5 ad=0.58 as=1.16 pd=4.
 XSA1 OUTN PRE_EN_B AN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSA2 OUTP PRE_EN_B AP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* hold the outputs at VOP until EN, through the pre-window phase
-* The charge that the switches at PRE_EN dump into the outputs then goes to the
-* VOP capacitor instead of being slewed away by the 20 % of the current that the
-* loads can take. Low-threshold devices, because at 1.62 V and -40 C VOP sits
-* within a threshold of both rails and a plain transmission gate stays off.
-XHN OUTN EN VOP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHP OUTP EN VOP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold the outputs at VOP until the loads turn on
+* The tail is then already on, and the charge that the drain switches dump
+* into the outputs goes to the VOP capacitor. The holds open with the loads,
+* so only the equalizer switches at EN and its charge lands equally on both
+* outputs. Low-threshold devices, because at 1.62 V and -40 C VOP sits within a
+* threshold of both rails and a plain transmission gate stays off.
+XHN OUTN LOADS_ON VOP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHP OUTP LOADS_ON VOP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XLON LOADS_ON PRE_EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLOP LOADS_ON PRE_EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * equalize the outputs until EN
 XEQ OUTP EN OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

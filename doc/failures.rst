@@ -66,31 +66,107 @@ against a search target of 60 mV. PMOS switches and an equalizer now reset
 both outputs to VDD while EN is low. The same run afterwards gave splits of
 52.7 to 53.6 mV for a 54.6 mV width deck at tt.
 
-Preamplifier strobed before its common mode settles (open)
-----------------------------------------------------------
+Preamplifier strobed before its common mode settles
+---------------------------------------------------
 The auxiliary sources take 80 % of each side's current, so only the remaining
-20 % slews the outputs down from VDD when the window opens, into about 90 fF a
-side. At tt the outputs are still well above their design point of about
-1.23 V at the strobe, 1.63 ns after the window opens. In run 2 (see the
-attempts below) the dac bench read an lvt load current at balance of 0.25 uA
-at tt, under 0.001 uA at ss_cold and sf_cold, and 8.6 and 12.3 uA at ff_hot
-and fs_hot, against the 10 uA designed, with the auxiliary source 12 to 96 mV
-out of saturation. The core reads and calibrates correctly at every corner,
-because calibration and reads share the timing. But the step is then set by
-the strobe time rather than by 2 I_unit / gm, so it does not track over the
-corners, and trim_step, trim_range, t_read, offset_residual and supply_ripple
-miss at one or more corners. The fix planned next is to bring the outputs to
-their operating level before the strobe, either by holding them there while
-the window is closed or by cutting the output capacitance further. These rows
-are listed in ``signoff/pending``.
+20 % slewed the outputs down from VDD when the window opened, into about 90 fF
+a side. In the first build's run 2 the dac bench read an lvt load current at
+balance of 0.25 uA at tt and under 0.001 uA at ss_cold and sf_cold, against
+the 10 uA designed, and the step, range, residual, ripple and read time all
+followed the strobe time. The window now opens on a preamplifier that is
+already at its operating point: the outputs rest at VOP from a replica load in
+the bias block, the loads are opened at their sources between windows, and a
+pre-window phase turns the tail, loads and auxiliary sources on before EN
+opens the equalizer and the hold switches. The failures below were met on the
+way there.
 
-Window opening kicks the data lines (open)
+Window opening kicks the data lines
+-----------------------------------
+When the tail turned on, the pair's common source fell by about 0.5 V and
+pulled both floating data lines down by about 150 mV (core_psr bench at tt,
+first build). Holding the common source at a replica level between windows
+does not work, because with the outputs held at VOP and the inputs at VDD the
+pair then conducts its full window current into the holding node. ``calsw``
+instead holds the lines through the first half of the pre-window phase, so the
+kick lands on held lines. The common source rests at about VOP between
+windows and still falls by about 0.45 V at tt, but the line drop from the
+window's opening to the strobe is now 11 to 25 mV over the corners (core_cal
+without mismatch, dl_drop_mv), most of it the release step of the ``calsw``
+pull-ups.
+
+Tail turn-on collapsed the cascode bias
+---------------------------------------
+In a first scratch transient of the new preamplifier, with ideal current
+sources standing in for the bias, the cascode's source fell from about 0.9 V
+to 0.35 V at turn-on and pulled VBC down through the cascode's gate
+capacitance from 1.19 V to 0.75 V. The tail then carried 35 to 45 uA instead of
+100 uA. With the bias block's MIM on VBC the dip is about 30 mV and recovers
+before EN.
+
+Switched current sources kicked their bias nets
+-----------------------------------------------
+With the DAC units and sinks enabled only in the window, their drains swung
+from the rails to the outputs at each turn-on and moved VBU down by 55 mV and
+VBS up by 58 mV through their gate-drain capacitance. The DAC units then
+carried 50 % more current and the sinks 150 % more, and the load current at
+the strobe read 16.6 uA against 9.0 uA in a DC analysis. The units and sinks
+now run all the time, and outside the window the held outputs take their
+current. The tail and auxiliary sources still switch. They lifted VBN by
+about 18 mV and pulled VBP down by about 11 mV, which MIM steps from PRE_EN_B
+and PRE_EN now cancel to within about 1 mV at tt.
+
+Auxiliary sources outran the tail
+---------------------------------
+With the auxiliary sources, loads and tail enabled together, the auxiliary
+sources pushed 80 uA into the held outputs for about 0.5 ns while the tail was
+still pulling the common source down, and the outputs rose to 1.52 V against
+1.30 V. PRE_EN_B now falls half way between PRE_EN and EN, from a delay
+stage biased like the others, and rises only after PRE_EN has fallen at the
+close.
+
+Hold switches opened at the cold corner
+---------------------------------------
+With PMOS hold switches, the outputs sat at 0.60 V between windows at
+ss_cold against a VOP of 0.95 V, because VOP lies within a threshold of both
+rails at 1.62 V and -40 C. A transmission gate still left them at 0.73 V. The
+hold switches and the equalizer are now pfet_01v8_lvt, and the outputs rest
+within 3 mV of VOP.
+
+Trip point followed the strobe time
+-----------------------------------
+With the data lines released at EN, the trim current had already set the
+equalized outputs apart by the time the split arrived, since the equalizer
+and hold switches carry the trim current through the pre-window phase while
+the held lines carry no split. The dac bench then read steps of 1.77 to
+2.72 mV at the low codes at tt against 1.86 mV in a DC analysis, with the
+smaller bits weighing up to 45 % more than their units. ``calsw`` now releases
+the lines when PRE_EN_B falls, half a pre-window phase before EN, so the split
+and the trim current act on the same equalized outputs. Transient trip points
+at codes 0, 1 and 16 then agreed with the DC ones within 0.1 mV (scratch runs
+at tt).
+
+One calibration release per bit
+-------------------------------
+The logic fires the three decisions of a bit on consecutive clock cycles, so a
+cal_rel that falls after one pulse and rises before the next cannot exist.
+cal_rel therefore stays high across the three decisions of each bit, five
+releases in a run. ``calsw`` holds the lines whenever PRE_EN_B is high, so
+the lines are still restored to VDD between the decisions.
+
+Timer too slow at -40 C
+-----------------------
+The delays follow the core current, which falls at -40 C. In a tt sample
+moved to -40 C the strobe came 3.5 ns after SAE and SAE, 3.4 ns long in the
+core benches, fell first. SAE is now 5 ns long in the core benches.
+
+Operating point after a temperature change
 ------------------------------------------
-When the window opens, the input pair's gate capacitance pulls the floating
-data lines down by about 150 mV (core_psr bench at tt). During calibration the
-calibration switch holds the lines at VDD, so the common mode at the strobe
-differs between calibration and reads. The common-mode row (150 mV) moved the
-offset by only 0.05 mV at tt, so this is recorded, not yet fixed.
+At fs with 1.98 V, moved to -40 C for the temperature-change residual, every
+gmin and source stepping failed and the transient operating point did not
+finish in 18 minutes of CPU time, because the idle preamplifier nodes hang on
+leakage. The core benches now give every node a 100 GOhm shunt (18 pA at
+1.8 V), and the bench code accepts an operating point that a later method
+completed.
 
 Bias start-up bench fell behind the references
 ----------------------------------------------
