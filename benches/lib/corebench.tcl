@@ -288,6 +288,9 @@ proc corebench::trial {drive {fresh 0}} {
     set half [expr {[dict get $context vdd] / 2.0}]
     set sae [dict get $timing sae]
     set strobe [spicepipe::measure $chan strobe "WHEN v(lclk)=$half RISE=1 FROM=$sae"]
+
+    # the latch samples the preamplifier as LCLK starts to rise, before its kickback
+    set onset [spicepipe::measure $chan onset "WHEN v(lclk)=[expr {0.1 * [dict get $context vdd]}] RISE=1 FROM=$sae"]
     set line_p [spicepipe::measure $chan line_p "FIND v(dl) AT=$strobe"]
     set line_n [spicepipe::measure $chan line_n "FIND v(dlb) AT=$strobe"]
     set precharge [spicepipe::measure $chan precharge "FIND v(dl) AT=[dict get $timing release]"]
@@ -315,7 +318,7 @@ proc corebench::trial {drive {fresh 0}} {
         error "corebench: latch unresolved at drive $drive (Q $q V, QB $qb V)"
     }
     set result [dict create split [expr {$line_p - $line_n}] decision [expr {$q > $qb ? 1 : 0}] \
-        strobe $strobe open $open common $common precharge $precharge \
+        strobe $strobe onset $onset open $open common $common precharge $precharge \
         drop [expr {$at_open - ($line_p + $line_n) / 2.0}]]
     dict set trials $key $result
     return $result
@@ -325,11 +328,11 @@ proc corebench::decide {drive} {
     return [dict get [corebench::trial $drive] decision]
 }
 
-# measure device quantities at the strobe of a fresh trial
+# measure device quantities at the strobe of a fresh trial, as LCLK starts to rise
 proc corebench::probe {drive expressions} {
     variable chan
     set result [corebench::trial $drive 1]
-    set strobe [dict get $result strobe]
+    set strobe [dict get $result onset]
     set values {}
     foreach expression $expressions {
         lappend values [spicepipe::measure $chan probe "FIND $expression AT=$strobe"]
