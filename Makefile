@@ -14,7 +14,7 @@ SMOKE_TRIM := 11
 SMOKE_CYCLES := 23
 SMOKE_RELEASES := 5
 
-.PHONY: logic test-logic test-benches signoff test clean dac-mismatch
+.PHONY: logic test-logic test-benches signoff test clean dac-mismatch crossings
 
 logic: $(LOGIC_LIB)
 
@@ -71,6 +71,19 @@ test: test-logic test-benches signoff
 # Largest DAC step over five mismatch samples at tt, outside CI because it takes about 20 minutes
 dac-mismatch: logic
 	signoff sim signoff/read_path.toml dac --corner tt --samples 5 | tee $(BUILD)/dac_mismatch.log
+
+# Shortest bench of each block at the fast and hot crossings with the low supply, outside CI
+# The slow and cold crossings are the corners ss_cold and sf_cold themselves.
+CROSSING_BENCHES := bias_start core_cal column
+crossings: logic
+	@mkdir -p $(BUILD)
+	@for corner in ff_hot fs_hot; do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "crossings: $$bench at $$corner, 1.62 V"; \
+			signoff sim signoff/read_path.toml $$bench --corner $$corner --at vdd=1.62 --samples 0 \
+				--out build/crossings/$$corner.$$bench || exit 1; \
+		done; \
+	done 2>&1 | tee $(BUILD)/crossings.log
 
 clean:
 	rm -rf $(BUILD)

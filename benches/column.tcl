@@ -11,14 +11,25 @@ set context [bench::context column]
 set options [bench::options $argv {
     rows 16
     width_ps 0
-    width_min_ps 8
-    width_max_ps 40
+    width_guess_ps 13
+    width_min_ps 1
+    width_max_ps 200
     split_target_mv 55
+    max_step_ns 5
+    breakdown tt
 }]
 set vdd [dict get $context vdd]
+set half [expr {$vdd / 2}]
 set rows [dict get $options rows]
 if {$rows < 4 || $rows > 16 || $rows != int($rows)} {
     bench::fail "--rows must be a whole number from 4 to 16"
+}
+set max_step [dict get $options max_step_ns]
+if {!($max_step >= 0.1 && $max_step <= 10)} {
+    bench::fail "--max_step_ns must lie between 0.1 and 10"
+}
+if {[dict get $options breakdown] ni {all tt none}} {
+    bench::fail "--breakdown takes all, tt or none"
 }
 cd [dict get $context dir]
 bench::spiceinit $context
@@ -27,9 +38,29 @@ bench::spiceinit $context
 proc data {row} { expr {$row % 2} }
 proc load_data {row} { expr {1 - $row % 2} }
 
-# piecewise-linear source text from a list of (time_ns value) steps
+# ---------------------------------------------------------------------------
+# access timing, shared by every deck
+# ---------------------------------------------------------------------------
+
+# step lists of one plan, per bench signal
+proc plan_clear {plan} {
+    upvar #0 $plan steps
+    array unset steps
+    foreach signal {pre_b we d sae} { set steps($signal) [list 0 0] }
+    for {set r 0} {$r < 16} {incr r} { set steps(wl_in$r) [list 0 0] }
+    for {set c 0} {$c < 16} {incr c} { set steps(sel$c) [list 0 0] }
+}
+
+proc step {plan signal time value} {
+    upvar #0 $plan steps
+    if {[lindex $steps($signal) end] != $value} {
+        lappend steps($signal) $time $value
+    }
+}
+
+# piecewise-linear points from a list of (time_ns value) steps
 # Every step gets a 50 ps edge, and a step may not start before the last edge ends.
-proc pwl {name node steps {edge 0.05}} {
+proc pwl_points {name steps {edge 0.05}} {
     set points [list 0 [lindex $steps 1]]
     set last 0.0
     foreach {time value} [lrange $steps 2 end] {
@@ -40,31 +71,87 @@ proc pwl {name node steps {edge 0.05}} {
         lappend points [format %.4fn $time] $previous [format %.4fn [expr {$time + $edge}]] $value
         set last [expr {$time + $edge}]
     }
-    return "V$name ${node}_s 0 PWL([join $points { }])\nR$name ${node}_s $node 50"
+    return [join $points { }]
 }
 
-# initial state of every cell, the load pattern in all columns
+proc pwl {name node steps} {
+    return "V$name ${node}_s 0 PWL([pwl_points $name $steps])\nR$name ${node}_s $node 50"
+}
+
+# times of one read starting at t with a wordline pulse of the given width (all ns)
+# The wordline rises as EN opens the window, en_delay after SAE. SAE stays high
+# for 5 ns and the column is deselected only after it falls, because at ss_cold
+# the window closes about 4 ns after SAE.
+set en_delay 1.0
+proc read_times {t pulse} {
+    global en_delay
+    set sae [expr {$t + 0.3}]
+    set rise [expr {$sae + $en_delay}]
+    set fall [expr {$rise + 0.05 + $pulse}]
+
+    # deselect and precharge after the window, and after a long pulse has ended
+    set release [expr {max($t + 5.5, $sae + 5.05, $fall + 0.55)}]
+    return [dict create pre_b $t sel [expr {$t + 0.2}] sae $sae rise $rise fall $fall \
+        sae_fall [expr {$sae + 5.0}] release $release precharge [expr {$release + 0.5}]]
+}
+
+proc read_cycle {plan t column row pulse} {
+    global vdd
+    set times [read_times $t $pulse]
+    step $plan pre_b [dict get $times pre_b] $vdd
+    step $plan sel$column [dict get $times sel] $vdd
+    step $plan sae [dict get $times sae] $vdd
+    step $plan wl_in$row [dict get $times rise] $vdd
+    step $plan wl_in$row [dict get $times fall] 0
+    step $plan sae [dict get $times sae_fall] 0
+    step $plan sel$column [dict get $times release] 0
+    step $plan pre_b [dict get $times precharge] 0
+    return $times
+}
+
+proc write_cycle {plan t column row value} {
+    global vdd
+    step $plan pre_b $t $vdd
+    step $plan sel$column [expr {$t + 0.2}] $vdd
+    step $plan we [expr {$t + 0.2}] $vdd
+    step $plan d [expr {$t + 0.2}] [expr {$value * $vdd}]
+    step $plan wl_in$row [expr {$t + 0.5}] $vdd
+    step $plan wl_in$row [expr {$t + 3.5}] 0
+    step $plan we [expr {$t + 4}] 0
+    step $plan sel$column [expr {$t + 5}] 0
+    step $plan pre_b [expr {$t + 5.5}] 0
+}
+
+# initial state of every cell, the load pattern with the first rows of column 0 written
 # With the supply at zero, a 0.1 V imbalance decides how each cell powers up.
-proc cell_ics {level} {
+# A powered cell is set by q alone, and only q is set, because each .ic costs
+# time at every iteration of the operating point.
+proc cell_ics {powered {written 0}} {
+    global vdd
     set lines {}
     for {set column 0} {$column < 16} {incr column} {
         for {set row 0} {$row < 16} {incr row} {
-            set value [load_data $row]
-            lappend lines ".ic v(xdut.xc$column.x$row.q)=[expr {$value * $level}] v(xdut.xc$column.x$row.qb)=[expr {(1 - $value) * $level}]"
+            set value [expr {$column == 0 && $row < $written ? [data $row] : [load_data $row]}]
+            set q v(xdut.xc$column.x$row.q)
+            if {$powered} {
+                lappend lines ".ic $q=[expr {$value * $vdd}]"
+            } else {
+                lappend lines ".ic $q=[expr {$value * 0.1}] v(xdut.xc$column.x$row.qb)=[expr {(1 - $value) * 0.1}]"
+            }
         }
     }
     return [join $lines \n]
 }
 
 # instance of the read path with its bench supplies and reference current
-proc dut_text {bandgap} {
+proc dut_text {bandgap {cell read_path} {supplies vdd}} {
     set ports {}
     for {set r 0} {$r < 16} {incr r} { lappend ports wl_in$r }
     lappend ports pre_b
     for {set c 0} {$c < 16} {incr c} { lappend ports sel$c }
-    lappend ports we d sae trim4 trim3 trim2 trim1 trim0 cal cal_fire iref q vdd 0
+    lappend ports we d sae trim4 trim3 trim2 trim1 trim0 cal cal_rel cal_fire iref q {*}$supplies 0
     return [join [list \
-        "xdut [join $ports { }] read_path" \
+        "xdut [join $ports { }] $cell" \
         "Vbench bench 0 {vdd}" \
         "Vbandgap bandgap 0 $bandgap" \
         "XRref bandgap ref_meter 0 sky130_fd_pr__res_high_po w=0.35 l=119.5" \
@@ -74,132 +161,153 @@ proc dut_text {bandgap} {
 }
 
 # ---------------------------------------------------------------------------
-# wordline width for a 60 mV split, before calibration
+# window timing and wordline width for a 60 mV split, before calibration
 # ---------------------------------------------------------------------------
 
-# the two reads of the width deck, row 0 at 1 ns and row 1 at 6.5 ns
-set width_reads {0 1.0 1 6.5}
+# The width trials share one transient, which pauses after each of them,
+# because the operating point with every cell set takes far longer than a
+# trial. Reads come every 8 ns, and trial k reads row 0 at read 2k-2 and
+# row 1 at read 2k-1. Only the width of the wordline pulses changes between
+# trials: ngspice schedules the edges of a PULSE source one after the other,
+# so a pulse whose delay or period changed during a pause would be stepped over.
+set width_spacing 8.0
+set width_trials 12
+proc width_read {n} {
+    global width_spacing
+    return [expr {0.5 + $n * $width_spacing}]
+}
 
-proc width_sources {width_ps} {
-    global vdd width_reads
-    set width [expr {$width_ps / 1000.0}]
-    set sae {0 0}
-    foreach {row start} $width_reads {
-        set rise [expr {$start + 0.05}]
-        set fall [expr {$rise + $width}]
-        set wl($row) [format {0 0 %.4gn 0 %.4gn %g %.4gn %g %.4gn 0} $start $rise $vdd $fall $vdd [expr {$fall + 0.05}]]
-        set sense [expr {$fall + 0.1}]
-        lappend sae [format %.4gn $sense] 0 [format %.4gn [expr {$sense + 0.05}]] $vdd [format %.4gn [expr {$start + 3.5}]] $vdd [format %.4gn [expr {$start + 3.55}]] 0
-    }
-    return [list $wl(0) $wl(1) [join $sae { }]]
+# PULSE source values for a level held from start to end (ns), edges as in pwl
+proc pulse_values {start end period} {
+    global vdd
+    return [format {0 %g %.4fn 50p 50p %.4fn %gn} $vdd $start [expr {$end - $start - 0.05}] $period]
 }
 
 proc width_deck {} {
-    global vdd context
-    lassign [width_sources 50] wl0 wl1 sae
+    global vdd context width_spacing width_trials
+    set times [read_times [width_read 0] 0]
     set body [list [dut_text 1.2] "Vdd vdd 0 {vdd}"]
-    set control "0 0 0.5n 0 0.55n {vdd} 5n {vdd} 5.05n 0 6n 0 6.05n {vdd} 10.5n {vdd} 10.55n 0"
-    lappend body "Vpre_b pre_b_s 0 PWL($control)" "Rpre_b pre_b_s pre_b 50"
-    lappend body "Vsel0 sel0_s 0 PWL($control)" "Rsel0 sel0_s sel0 50"
-    lappend body "Vwl_in0 wl_in0_s 0 PWL($wl0)" "Rwl_in0 wl_in0_s wl_in0 50"
-    lappend body "Vwl_in1 wl_in1_s 0 PWL($wl1)" "Rwl_in1 wl_in1_s wl_in1 50"
-    lappend body "Vsae sae_s 0 PWL($sae)" "Rsae sae_s sae 50"
+    foreach {signal from to} {pre_b pre_b precharge sel0 sel release sae sae sae_fall} {
+        lappend body "V$signal ${signal}_s 0 PULSE([pulse_values [dict get $times $from] [dict get $times $to] $width_spacing])" \
+            "R$signal ${signal}_s $signal 50"
+    }
+    set idle [format %.4fn [width_read [expr {2 * $width_trials + 2}]]]
+    foreach signal {wl_in0 wl_in1} {
+        lappend body "V$signal ${signal}_s 0 PULSE(0 $vdd $idle 50p 50p 50p 1u)" "R$signal ${signal}_s $signal 50"
+    }
     for {set r 2} {$r < 16} {incr r} { lappend body "Vwl_in$r wl_in$r 0 0" }
     for {set c 1} {$c < 16} {incr c} { lappend body "Vsel$c sel$c 0 0" }
     lappend body "Vwe we 0 0" "Vd d 0 0" "Vtrim4 trim4 0 {vdd}"
     foreach b {3 2 1 0} { lappend body "Vtrim$b trim$b 0 0" }
-    lappend body "Vcal cal 0 0" "Vfire cal_fire 0 0"
-    lappend body [cell_ics $vdd]
-    lappend body ".save v(xdut.dl) v(xdut.dlb) v(xdut.lclk) v(q)" ".option klu"
-    return [bench::deck $context width.sp "Column bench, wordline width" [join $body \n]]
+    lappend body "Vcal cal 0 0" "Vcal_rel cal_rel 0 0" "Vfire cal_fire 0 0"
+
+    lappend body [cell_ics 1]
+
+    # Limit the truncation error as in the main run, where ngspice lowers trtol
+    # to 1 for the XSPICE instances. With the default of 7 this deck put the
+    # strobe 0.2 ns early and the split 8 mV high.
+    lappend body ".save v(xdut.dl) v(xdut.dlb) v(xdut.en) v(xdut.lclk) v(sae) v(q)" ".option klu trtol=1"
+    return [bench::deck $context width.sp "Column bench, window timing and wordline width" [join $body \n]]
 }
 
-# largest split of the two reads for one width
-proc width_split {spice width_ps} {
-    global width_reads vdd
-    lassign [width_sources $width_ps] wl0 wl1 sae
-    spicepipe::run $spice "alter @vwl_in0\[pwl\] = \[ $wl0 \]"
-    spicepipe::run $spice "alter @vwl_in1\[pwl\] = \[ $wl1 \]"
-    spicepipe::run $spice "alter @vsae\[pwl\] = \[ $sae \]"
-    spicepipe::run $spice "tran 10p 10.2n 0 0.5n"
+# wordline pulses of every trial, by the shared read timing
+proc width_pulses {spice pulse} {
+    global width_spacing
+    foreach {row n} {0 0 1 1} {
+        set times [read_times [width_read $n] $pulse]
+        spicepipe::run $spice "alter @vwl_in$row\[pulse\] = \[ [pulse_values [dict get $times rise] [dict get $times fall] [expr {2 * $width_spacing}]] \]"
+    }
+}
+
+# SAE to EN and EN to LCLK, and how fast the split grows with the wordline held on
+# The window timing comes from a read without a wordline pulse, since a large
+# split pulls on VBN and opens the window earlier. The second read holds its
+# wordline on from before EN to past the strobe, so its split grows at the
+# full cell current. The trials then start again from the operating point.
+proc window_timing {spice} {
+    global en_delay half max_step
+    set en_delay 0.5
+    set times [read_times [width_read 1] 2.5]
+    spicepipe::run $spice "alter @vwl_in0\[pulse\] = \[ [pulse_values [dict get $times rise] [dict get $times fall] 1000] \]"
+    spicepipe::run $spice "tran 10p [expr {[width_read 1] + 4.0}]n 0 [expr {min($max_step, 0.5)}]n"
+    spicepipe::send $spice "let split = v(xdut.dl)-v(xdut.dlb)"
+    set start [width_read 0]
+    set t_sae [spicepipe::measure $spice t_sae "when v(sae)=$half rise=1 td=${start}n"]
+    set t_en [spicepipe::measure $spice t_en "when v(xdut.en)=$half rise=1 td=${start}n"]
+    set t_lclk [spicepipe::measure $spice t_lclk "when v(xdut.lclk)=$half rise=1 td=${start}n"]
+    set start [width_read 1]
+    set t_open [spicepipe::measure $spice t_open "when v(xdut.en)=$half rise=1 td=${start}n"]
+    set early [spicepipe::measure $spice split_early "find split at=[expr {$t_open + 0.2e-9}]"]
+    set late [spicepipe::measure $spice split_late "find split at=[expr {$t_open + 0.6e-9}]"]
+    spicepipe::send $spice "destroy all"
+    set rate [expr {(abs($late) - abs($early)) * 1e3 / 400.0}]
+    if {!($rate > 0)} {
+        error "the split does not grow with the wordline on ([format %.1f [expr {$early * 1e3}]] mV, then [format %.1f [expr {$late * 1e3}]] mV)"
+    }
+    return [dict create en_delay [expr {round(($t_en - $t_sae) * 1e12) / 1000.0}] \
+        strobe_delay [expr {($t_lclk - $t_en) * 1e9}] rate $rate]
+}
+
+# largest split of the two reads of the next trial, for one width
+# The first trial starts the transient, and each later one resumes it.
+set width_trial 0
+proc width_split {spice strobe_delay width_ps} {
+    global width_trial width_trials en_delay half max_step
+    incr width_trial
+    width_pulses $spice [expr {$width_ps / 1000.0}]
+    set reads [list 0 [expr {2 * $width_trial - 2}] 1 [expr {2 * $width_trial - 1}]]
+    set until [expr {[width_read [lindex $reads end]] + 0.3 + $en_delay + $strobe_delay + 0.3}]
+    spicepipe::send $spice "delete all"
+    spicepipe::send $spice "stop when time > ${until}n"
+    if {$width_trial == 1} {
+        spicepipe::run $spice "tran 10p [width_read [expr {2 * $width_trials}]]n 0 [expr {min($max_step, 0.5)}]n"
+    } else {
+        spicepipe::run $spice resume
+    }
+
+    # A vector made by let keeps its length, so the split is made again.
     spicepipe::send $spice "let split = v(xdut.dl)-v(xdut.dlb)"
     set worst 0
-    foreach {row start} $width_reads {
-        set strobe [spicepipe::measure $spice strobe$row "when v(xdut.lclk)=[expr {$vdd / 2}] rise=1 td=${start}n"]
-        set split [spicepipe::measure $spice split$row "find split at=$strobe"]
+    foreach {row n} $reads {
+        set start [width_read $n]
+        set strobe [spicepipe::measure $spice strobe$n "when v(xdut.lclk)=$half rise=1 td=${start}n"]
+        set split [spicepipe::measure $spice split$n "find split at=$strobe"]
         set worst [expr {max($worst, abs($split) * 1000)}]
     }
-    spicepipe::send $spice "destroy all"
     bench::say "width $width_ps ps, split [format %.1f $worst] mV"
     return $worst
 }
 
-# largest whole-picosecond width whose split stays within the target
-# The split grows almost linearly with the width, so each trial interpolates,
-# and a trial that barely shrinks the bracket is followed by a bisection.
-proc find_width {} {
-    global options
-    set spice [spicepipe::start [width_deck]]
+# Pulses of a few ps hardly reach the wordline, so the search starts from
+# about the width at tt and takes the growth rate with the wordline held on
+# as the slope of its first step.
+proc find_width {spice timing} {
+    global options width_trials
     set target [dict get $options split_target_mv]
-    set low [dict get $options width_min_ps]
-    set high [dict get $options width_max_ps]
-    set split_low [width_split $spice $low]
-    set split_high [width_split $spice $high]
-    set widenings 0
-    while {($split_low > $target || $split_high <= $target) && [incr widenings] <= 4} {
-        if {$split_low > $target} {
-            set high $low
-            set split_high $split_low
-            set low [expr {max(1, $low / 2)}]
-            set split_low [width_split $spice $low]
-        } else {
-            set low $high
-            set split_low $split_high
-            set high [expr {$high * 2}]
-            set split_high [width_split $spice $high]
-        }
-    }
-    if {!($split_low <= $target && $split_high > $target)} {
-        spicepipe::stop $spice
-        error "no width between $low and $high ps gives a split of $target mV ($split_low and $split_high mV)"
-    }
-    set trials 0
-    set bisect 0
-    while {$high - $low > 1} {
-        if {[incr trials] > 16} {
-            spicepipe::stop $spice
-            error "width search did not converge"
-        }
-        if {$bisect} {
-            set middle [expr {($low + $high) / 2}]
-        } else {
-            set middle [expr {int(round($low + ($target - $split_low) * ($high - $low) / ($split_high - $split_low)))}]
-            set middle [expr {min(max($middle, $low + 1), $high - 1)}]
-        }
-        set before [expr {$high - $low}]
-        set split [width_split $spice $middle]
-        if {$split <= $target} {
-            set low $middle
-            set split_low $split
-        } else {
-            set high $middle
-            set split_high $split
-        }
-        set bisect [expr {!$bisect && ($high - $low) > $before / 2}]
-    }
-    spicepipe::stop $spice
-    return $low
+    set rate [dict get $timing rate]
+    bench::say "split grows [format %.2f $rate] mV/ps with the wordline on"
+    set result [bench::largest_within [list width_split $spice [dict get $timing strobe_delay]] $target \
+        [dict get $options width_guess_ps] $rate [dict get $options width_min_ps] [dict get $options width_max_ps] $width_trials]
+    bench::say "width search took [dict get $result trials] trials"
+    return [dict get $result x]
 }
 
-set width_ps [dict get $options width_ps]
-if {$width_ps == 0} {
-    bench::say "searching the wordline width"
-    if {[catch {find_width} result]} {
-        bench::fail $result
+set started [clock milliseconds]
+if {[catch {
+    set spice [spicepipe::start [width_deck]]
+    set timing [window_timing $spice]
+    set en_delay [dict get $timing en_delay]
+    bench::say "SAE to EN [format %.3f $en_delay] ns, EN to LCLK [format %.3f [dict get $timing strobe_delay]] ns"
+    set width_ps [dict get $options width_ps]
+    if {$width_ps == 0} {
+        bench::say "searching the wordline width"
+        set width_ps [find_width $spice $timing]
     }
-    set width_ps $result
+    spicepipe::stop $spice
+} result]} {
+    bench::fail $result
 }
-bench::say "wordline width $width_ps ps"
+bench::say "wordline width $width_ps ps, found in [expr {([clock milliseconds] - $started) / 1000}] s"
 set width [expr {$width_ps / 1000.0}]
 
 # ---------------------------------------------------------------------------
@@ -208,75 +316,61 @@ set width [expr {$width_ps / 1000.0}]
 
 set ramp 100.0
 set release [expr {$ramp + 1000.0}]
+set period 20.0
 set cycle 10.0
-set start_ops 1620.0
+set write_period 8.0
 
-# step lists per bench signal
-foreach signal {pre_b we d sae} { set steps($signal) [list 0 0] }
-for {set r 0} {$r < 16} {incr r} { set steps(wl_in$r) [list 0 0] }
-for {set c 0} {$c < 16} {incr c} { set steps(sel$c) [list 0 0] }
-proc step {signal time value} {
-    global steps
-    if {[lindex $steps($signal) end] != $value} {
-        lappend steps($signal) $time $value
+# The clock runs only around calibration, whose search takes 23 cycles, and the
+# first access waits for a budget of 24 cycles after the first clock edge.
+set first_edge [expr {$release + 10.0}]
+set start_ops [expr {$first_edge + 24 * $period}]
+set clock_start [expr {$first_edge - 2 * $period}]
+set clock_count [expr {int(($start_ops - $clock_start) / $period) + 1}]
+
+# checkerboard writes and reads of column 0 from t, returning the read window
+# The last write keeps the read cycle, so every read sees the same history.
+proc checkerboard {plan t} {
+    global rows cycle write_period width
+    for {set r 0} {$r < $rows} {incr r} {
+        write_cycle $plan $t 0 $r [data $r]
+        set t [expr {$t + ($r < $rows - 1 ? $write_period : $cycle)}]
     }
+    set first $t
+    for {set r 0} {$r < $rows} {incr r} {
+        read_cycle $plan $t 0 $r $width
+        set t [expr {$t + $cycle}]
+    }
+    return [list $first $t]
+}
+
+proc read_access {t column row expected kind pulse} {
+    global reads
+    read_cycle main_steps $t $column $row $pulse
+    lappend reads [dict create start $t row $row expected $expected kind $kind]
 }
 
 # access cycles after calibration
+plan_clear main_steps
+set idd_window [checkerboard main_steps $start_ops]
 set reads {}
-proc write_cycle {t column row value} {
-    global vdd
-    step pre_b $t $vdd
-    step sel$column [expr {$t + 0.2}] $vdd
-    step we [expr {$t + 0.2}] $vdd
-    step d [expr {$t + 0.2}] [expr {$value * $vdd}]
-    step wl_in$row [expr {$t + 0.5}] $vdd
-    step wl_in$row [expr {$t + 3.5}] 0
-    step we [expr {$t + 4}] 0
-    step sel$column [expr {$t + 5}] 0
-    step pre_b [expr {$t + 5.5}] 0
-}
-proc read_cycle {t column row expected kind wl_width} {
-    global vdd reads
-    step pre_b $t $vdd
-    step sel$column [expr {$t + 0.2}] $vdd
-    step wl_in$row [expr {$t + 0.5}] $vdd
-    step wl_in$row [expr {$t + 0.55 + $wl_width}] 0
-    set sense [expr {$t + 0.65 + $wl_width}]
-    step sae $sense $vdd
-    step sae [expr {$sense + 3.5}] 0
-
-    # deselect and precharge only after the strobe, also after a long pulse
-    set release [expr {max($t + 5, $sense + 3)}]
-    step sel$column $release 0
-    step pre_b [expr {$release + 0.5}] 0
-    lappend reads [dict create start $t row $row expected $expected kind $kind sense $sense]
-}
-
-set t $start_ops
 for {set r 0} {$r < $rows} {incr r} {
-    write_cycle $t 0 $r [data $r]
-    set t [expr {$t + $cycle}]
+    lappend reads [dict create start [expr {[lindex $idd_window 0] + $r * $cycle}] row $r expected [data $r] kind checkerboard]
 }
-for {set r 0} {$r < $rows} {incr r} {
-    read_cycle $t 0 $r [data $r] checkerboard $width
-    set t [expr {$t + $cycle}]
-}
-set idd_window [list [expr {$start_ops + $rows * $cycle}] $t]
+set t [lindex $idd_window 1]
 
 # write one column, then read the opposite value from another
 foreach r {0 1} {
-    write_cycle $t 0 $r [data $r]
+    write_cycle main_steps $t 0 $r [data $r]
     set t [expr {$t + $cycle}]
-    read_cycle $t 1 $r [load_data $r] other_column $width
+    read_access $t 1 $r [load_data $r] other_column $width
     set t [expr {$t + $cycle}]
 }
 
 # full-length read pulse, then an ordinary read of the same row
 foreach r {2 3} {
-    read_cycle $t 0 $r [data $r] full_pulse 3.0
+    read_access $t 0 $r [data $r] full_pulse 3.0
     set t [expr {$t + $cycle}]
-    read_cycle $t 0 $r [data $r] after_full_pulse $width
+    read_access $t 0 $r [data $r] after_full_pulse $width
     set t [expr {$t + $cycle}]
 }
 set stop [expr {$t + 5}]
@@ -297,34 +391,51 @@ for {set c 0} {$c < 16} {incr c} {
 }
 
 set library [bench::cosim_library]
+upvar #0 main_steps steps
 set body [list [dut_text "PWL(0 0 ${ramp}n 1.2)"]]
 lappend body "Vdd vdd_s 0 PWL(0 0 ${ramp}n {vdd})" "Rdd vdd_s vdd 0.1"
+
+# Column 0 stays selected with PRE_B high from reset release until done, so
+# every decision sees the line capacitance of a read. The window adds to the
+# planned level, which stays low until the first write, and it is a product of
+# two ramps because a clamped or max() expression stalls the Newton iterations.
+lappend body "Bcal_window cal_window 0 V=v(rst_a)*($vdd-v(done_a))/$vdd"
 foreach signal [lsort [array names steps]] {
-    lappend body [pwl $signal $signal $steps($signal)]
+    if {$signal in {sel0 pre_b}} {
+        lappend body "V$signal ${signal}_plan 0 PWL([pwl_points $signal $steps($signal)])" \
+            "B$signal ${signal}_s 0 V=v(${signal}_plan)+v(cal_window)" "R$signal ${signal}_s $signal 50"
+    } else {
+        lappend body [pwl $signal $signal $steps($signal)]
+    }
 }
 
 # calibration logic and its bridges
+# The logic sees Q only from reset release on, and unity buffers carry its
+# outputs to the 50 ohm drivers. Q crossing the bridge threshold during the
+# supply ramp, and the bridge outputs loaded by the ramping drivers, each
+# took the ramp to about 25 Newton iterations a step.
 lappend body \
-    "Vclk clk_a 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)" \
+    "Vclk clk_a 0 PULSE(0 {vdd} ${clock_start}n 100p 100p 9.9n ${period}n $clock_count)" \
     "Vrst rst_a 0 PWL(0 0 ${release}n 0 [expr {$release + 0.1}]n {vdd})" \
     "Vlow low_a 0 0" \
-    "Ain \[rst_a clk_a q low_a low_a low_a low_a low_a low_a\] \[rst_n clk q_d force c4 c3 c2 c1 c0\] in_bridge" \
+    "Bq_seen q_seen 0 V=v(q)*v(rst_a)/$vdd" \
+    "Ain \[rst_a clk_a q_seen low_a low_a low_a low_a low_a low_a\] \[rst_n clk q_d force c4 c3 c2 c1 c0\] in_bridge" \
     ".model in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p" \
-    "Acal \[rst_n clk q_d force c4 c3 c2 c1 c0\] \[t4 t3 t2 t1 t0 cal_d fire_d done_d\] sense_cal" \
+    "Acal \[rst_n clk q_d force c4 c3 c2 c1 c0\] \[t4 t3 t2 t1 t0 cal_d rel_d fire_d done_d\] sense_cal" \
     ".model sense_cal d_cosim simulation=\"$library\" delay=100p" \
-    "Aout \[t4 t3 t2 t1 t0 cal_d fire_d done_d\] \[trim4_s trim3_s trim2_s trim1_s trim0_s cal_s fire_s done_a\] out_bridge" \
+    "Aout \[t4 t3 t2 t1 t0 cal_d rel_d fire_d done_d\] \[trim4_s trim3_s trim2_s trim1_s trim0_s cal_s rel_s fire_s done_a\] out_bridge" \
     ".model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p"
-foreach {source port} {trim4_s trim4 trim3_s trim3 trim2_s trim2 trim1_s trim1 trim0_s trim0 cal_s cal fire_s cal_fire} {
-    lappend body "R$port $source $port 50"
+foreach {source port} {trim4_s trim4 trim3_s trim3 trim2_s trim2 trim1_s trim1 trim0_s trim0 cal_s cal rel_s cal_rel fire_s cal_fire} {
+    lappend body "E$port ${port}_e 0 $source 0 1" "R$port ${port}_e $port 50"
 }
-lappend body {*}$flip_sources [cell_ics 0.1]
-set saves {v(q) v(xdut.dl) v(xdut.dlb) v(xdut.lclk) v(rst_a) v(clk_a) v(done_a) v(cal) v(cal_fire) i(vdd)}
+lappend body {*}$flip_sources [cell_ics 0]
+set saves {v(q) v(sae) v(xdut.dl) v(xdut.dlb) v(xdut.en) v(xdut.lclk) v(rst_a) v(clk_a) v(done_a) i(vdd)}
 lappend saves v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-for {set r 0} {$r < 16} {incr r} { lappend saves v(xdut.wl$r) }
+for {set r 0} {$r < $rows} {incr r} { lappend saves v(xdut.wl$r) }
 for {set c 0} {$c < 16} {incr c} { lappend saves v(flips$c) }
 lappend saves "@m.xdut.xsc.xpre.xl1.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
-    "@m.xdut.xsc.xpre.xm1.msky130_fd_pr__nfet_01v8\[vds\]" \
-    "@m.xdut.xsc.xpre.xm1.msky130_fd_pr__nfet_01v8\[vdsat\]"
+    "@m.xdut.xsc.xpre.xmp1.msky130_fd_pr__nfet_01v8\[vds\]" \
+    "@m.xdut.xsc.xpre.xmp1.msky130_fd_pr__nfet_01v8\[vdsat\]"
 lappend body ".save [join $saves { }]" ".option klu"
 set deck [bench::deck $context main.sp "Column bench, read path from power-up" [join $body \n]]
 
@@ -332,7 +443,7 @@ bench::say "main run, $rows rows, [format %.0f $stop] ns"
 set started [clock milliseconds]
 if {[catch {
     set spice [spicepipe::start $deck]
-    spicepipe::run $spice "tran 10p ${stop}n 0 0.5n"
+    spicepipe::run $spice "tran 10p ${stop}n 0 ${max_step}n"
 } result]} {
     bench::fail "main run failed: $result"
 }
@@ -349,7 +460,6 @@ proc measure {name spec} {
     }
     return $value
 }
-set half [expr {$vdd / 2}]
 
 # power-up state: column 0 still holds the load pattern, so all its rows differ
 set t_setup [expr {($ramp + 200) * 1e-9}]
@@ -362,23 +472,26 @@ for {set c 0} {$c < 16} {incr c} {
 }
 bench::say "all cells powered up in the set-up pattern"
 
-# calibration
+# calibration, which must end before the first write
 set t_release [measure t_release "when v(rst_a)=$half rise=1"]
 set t_edge [measure t_edge "when v(clk_a)=$half rise=1 td=$t_release"]
 set t_done [measure t_done "when v(done_a)=$half rise=1"]
-set cal_cycles [expr {round(($t_done - $t_edge) / 20e-9)}]
+set cal_cycles [expr {round(($t_done - $t_edge) / ($period * 1e-9))}]
+if {$t_done > ($start_ops - 5) * 1e-9} {
+    bench::fail "calibration ended at [format %.1f [expr {$t_done * 1e9}]] ns, too late for the first write at $start_ops ns"
+}
 set code 0
 foreach b {4 3 2 1 0} {
-    set level [measure trim_level$b "find v(trim$b) at=[expr {$start_ops - 5}]n"]
+    set level [measure trim_level$b "find v(trim$b) at=[expr {$start_ops - 1}]n"]
     set code [expr {$code * 2 + ($level > $half)}]
 }
-bench::say "calibrated code $code"
+bench::say "calibrated code $code after $cal_cycles cycles"
 
 # load current and pair margin at the last calibration strobe
 set t_strobe [measure t_last_strobe "when v(xdut.lclk)=$half rise=15 td=$t_release"]
 set load_ua [expr {1e6 * abs([measure load_id "find @m.xdut.xsc.xpre.xl1.msky130_fd_pr__pfet_01v8_lvt\[id\] at=$t_strobe"])}]
-set pair_vds [measure pair_vds "find @m.xdut.xsc.xpre.xm1.msky130_fd_pr__nfet_01v8\[vds\] at=$t_strobe"]
-set pair_vdsat [measure pair_vdsat "find @m.xdut.xsc.xpre.xm1.msky130_fd_pr__nfet_01v8\[vdsat\] at=$t_strobe"]
+set pair_vds [measure pair_vds "find @m.xdut.xsc.xpre.xmp1.msky130_fd_pr__nfet_01v8\[vds\] at=$t_strobe"]
+set pair_vdsat [measure pair_vdsat "find @m.xdut.xsc.xpre.xmp1.msky130_fd_pr__nfet_01v8\[vdsat\] at=$t_strobe"]
 
 # each read: decision, split at the strobe, wordline to data
 spicepipe::send $spice "let split = v(xdut.dl)-v(xdut.dlb)"
@@ -387,6 +500,8 @@ set case_errors [dict create checkerboard 0 other_column 0 full_pulse 0 after_fu
 set split_worst 0
 set t_read_worst 0
 set wl_peak 0
+set lag_least Inf
+set en_range {}
 set previous -1
 set index 0
 foreach read $reads {
@@ -403,11 +518,20 @@ foreach read $reads {
         dict incr case_errors $kind
         bench::say "read $index ($kind, row $row) gave $decided, expected $expected"
     }
+
+    # window opening against the wordline
+    set t_sae [measure sae$index "when v(sae)=$half rise=1 td=$t0"]
+    set t_en [measure en$index "when v(xdut.en)=$half rise=1 td=$t0"]
+    set t_wl [measure wl$index "when v(xdut.wl$row)=$half rise=1 td=$t0"]
+    set lag_least [expr {min($lag_least, ($t_wl - $t_en) * 1e12)}]
+    lappend en_range [expr {($t_en - $t_sae) * 1e9}]
+
     if {$kind ne "full_pulse"} {
         set split [measure split$index "find split at=$t_lclk"]
         set split_worst [expr {max($split_worst, abs($split) * 1000)}]
-        bench::say "read $index ($kind, row $row) split [format %.1f [expr {$split * 1000}]] mV"
-        set peak [measure peak$index "max v(xdut.wl$row) from=$t0 to=[expr {$t0 + 2e-9}]"]
+        set q_before [measure q_before$index "find v(q) at=[expr {$t_lclk - 0.05e-9}]"]
+        bench::say "read $index ($kind, row $row) split [format %.1f [expr {$split * 1000}]] mV, Q [format %.2f $q_before] V at the strobe and [format %.2f $q] V after"
+        set peak [measure peak$index "max v(xdut.wl$row) from=$t0 to=[expr {$t0 + 3e-9}]"]
         set wl_peak [expr {max($wl_peak, $peak)}]
 
         # wordline to data, where a correct decision changed Q
@@ -418,6 +542,7 @@ foreach read $reads {
     }
     set previous $decided
 }
+bench::say "SAE to EN in the reads [format %.3f [tcl::mathfunc::min {*}$en_range]] to [format %.3f [tcl::mathfunc::max {*}$en_range]] ns, wordline at least [format %.0f $lag_least] ps after EN"
 
 # cells whose state changed without being written
 set flips 0
@@ -430,7 +555,7 @@ for {set c 0} {$c < 16} {incr c} {
     incr flips $count
 }
 
-set idd [measure idd_avg "avg i(vdd) from=[lindex $idd_window 0]n to=[lindex $idd_window 1]n"]
+set idd [expr {-1e6 * [measure idd_avg "avg i(vdd) from=[lindex $idd_window 0]n to=[lindex $idd_window 1]n"]}]
 spicepipe::stop $spice
 
 bench::say "read errors $read_errors, flipped cells $flips"
@@ -441,9 +566,100 @@ bench::figure other_column_errors [dict get $case_errors other_column] %d
 bench::figure full_pulse_errors [expr {[dict get $case_errors full_pulse] + [dict get $case_errors after_full_pulse]}] %d
 bench::figure flipped_cells $flips %d
 bench::figure cal_cycles $cal_cycles %d
-bench::figure idd_ua [expr {-$idd * 1e6}]
+bench::figure idd_ua $idd
 bench::figure wl_width_ps $width_ps %d
 bench::figure wl_peak_v $wl_peak
 bench::figure cal_code $code %d
 bench::figure load_ua $load_ua
 bench::figure pair_margin_mv [expr {($pair_vds - $pair_vdsat) * 1000}]
+bench::figure en_delay_ns $en_delay
+bench::figure strobe_delay_ns [dict get $timing strobe_delay]
+
+# ---------------------------------------------------------------------------
+# supply current by block group, over the checkerboard reads
+# ---------------------------------------------------------------------------
+
+set breakdown [dict get $options breakdown]
+if {$breakdown eq "none" || ($breakdown eq "tt" && [dict get $context base] ne "tt")} {
+    exit 0
+}
+
+# elements of each group, by instance path in read_path
+set groups [dict create drivers {} precharge {xcs} sense {xsc} timer {xtimer} bias {xbias} rest {xwr}]
+for {set r 0} {$r < 16} {incr r} { dict lappend groups drivers xwl$r }
+dict lappend groups drivers xdpre xdwe xdd xdcal xdrel xdfire
+foreach b {4 3 2 1 0} { dict lappend groups drivers xdt$b }
+for {set c 0} {$c < 16} {incr c} {
+    dict lappend groups drivers xdsel$c
+    dict lappend groups precharge xc$c.xpre
+    dict lappend groups rest xm$c
+    for {set r 0} {$r < 16} {incr r} { dict lappend groups rest xc$c.x$r }
+}
+set handle [open [dict get $context netlist]]
+set netlist [read $handle]
+close $handle
+if {[catch {bench::metered_netlist $netlist read_path VDD $groups} metered]} {
+    bench::fail $metered
+}
+
+# The copy starts from its operating point, with the cells in the written
+# pattern and the trim at the calibrated code. The last checkerboard write
+# comes first, so the reads see the same history as in the main run.
+plan_clear breakdown_steps
+set last [expr {$rows - 1}]
+write_cycle breakdown_steps 10.0 0 $last [data $last]
+set window_start [expr {10.0 + $cycle}]
+set window_stop $window_start
+for {set r 0} {$r < $rows} {incr r} {
+    read_cycle breakdown_steps $window_stop 0 $r $width
+    set window_stop [expr {$window_stop + $cycle}]
+}
+
+set supplies [lmap group [dict keys $groups] {string cat vdd_$group}]
+set body [list [dict get $metered text] [dut_text 1.2 [dict get $metered name] $supplies]]
+lappend body "Vdd vdd_s 0 {vdd}" "Rdd vdd_s vdd 0.1"
+foreach group [dict keys $groups] {
+    lappend body "Vmeter_$group vdd vdd_$group 0"
+}
+upvar #0 breakdown_steps planned
+foreach signal [lsort [array names planned]] {
+    lappend body [pwl $signal $signal $planned($signal)]
+}
+foreach b {4 3 2 1 0} {
+    lappend body "Vtrim$b trim$b 0 [expr {(($code >> $b) & 1) * $vdd}]"
+}
+lappend body "Vcal cal 0 0" "Vcal_rel cal_rel 0 0" "Vfire cal_fire 0 0" [cell_ics 1 $rows]
+
+# trtol as in the main run, see the width deck
+lappend body ".save i(vdd) [join [lmap group [dict keys $groups] {string cat i(vmeter_$group)}] { }]" ".option klu trtol=1"
+set deck [bench::deck $context breakdown.sp "Column bench, supply current by block group" [join $body \n]]
+
+bench::say "supply breakdown run, [format %.0f $window_stop] ns"
+set started [clock milliseconds]
+if {[catch {
+    set spice [spicepipe::start $deck]
+    spicepipe::run $spice "tran 10p ${window_stop}n 0 ${max_step}n"
+} result]} {
+    bench::fail "supply breakdown run failed: $result"
+}
+bench::say "supply breakdown run took [expr {([clock milliseconds] - $started) / 1000}] s"
+
+set sum 0.0
+set shares {}
+foreach group [dict keys $groups] {
+    set current [expr {1e6 * [measure idd_$group "avg i(vmeter_$group) from=${window_start}n to=${window_stop}n"]}]
+    dict set shares $group $current
+    set sum [expr {$sum + $current}]
+}
+set total [expr {-1e6 * [measure idd_total "avg i(vdd) from=${window_start}n to=${window_stop}n"]}]
+spicepipe::stop $spice
+bench::say "groups add up to [format %.2f $sum] uA, [format %.2f $total] uA in this run, idd_ua [format %.2f $idd] uA"
+
+# The copy carries the same circuit and reads, so its groups must add up to
+# the current of the main run.
+if {abs($sum - $idd) > 0.01 * abs($idd)} {
+    bench::fail "the groups add up to [format %.2f $sum] uA, not within 1 % of idd_ua [format %.2f $idd] uA"
+}
+dict for {group current} $shares {
+    bench::figure idd_${group}_ua $current
+}

@@ -126,3 +126,307 @@ proc bench::spiceinit {context} {
     puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $handle
 }
+
+# subcircuits of a netlist, by lower-case name, with continuation lines joined
+proc bench::subcircuits {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "netlist: continuation line '$line' has no line to continue"
+            }
+            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set found [dict create]
+    set current {}
+    foreach line $lines {
+        regsub {\s+\$.*$} $line {} line
+        if {$line eq {} || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set card [string tolower [lindex $words 0]]
+        if {$card eq ".subckt"} {
+            if {$current ne {}} {
+                error "netlist: .subckt [lindex $words 1] opens inside $current"
+            }
+            set current [string tolower [lindex $words 1]]
+            if {$current eq {}} {
+                error "netlist: .subckt without a name"
+            }
+            set ports [lmap word [lrange $words 2 end] {if {[string match *=* $word]} break; set word}]
+            dict set found $current [dict create name [lindex $words 1] ports $ports lines {}]
+        } elseif {$card eq ".ends"} {
+            if {$current eq {}} {
+                error "netlist: .ends without a .subckt"
+            }
+            if {[llength $words] > 1 && [string tolower [lindex $words 1]] ne $current} {
+                error "netlist: .ends [lindex $words 1] closes $current"
+            }
+            set current {}
+        } elseif {$current ne {}} {
+            if {[string index $card 0] eq "."} {
+                if {$card ni {.param .model .ic .nodeset}} {
+                    error "netlist: '$line' in $current is not a card a subcircuit can hold"
+                }
+            } elseif {![regexp {^[a-z]\S*$} $card] || [llength $words] < 3} {
+                error "netlist: '$line' in $current is not an element line"
+            }
+            dict set found $current lines [concat [dict get $found $current lines] [list $words]]
+        }
+    }
+    if {$current ne {}} {
+        error "netlist: .subckt $current has no .ends"
+    }
+    return $found
+}
+
+# nodes and subcircuit of an instance line
+proc bench::instance_parts {words} {
+    set positional {}
+    foreach word [lrange $words 1 end] {
+        if {[string match *=* $word]} {
+            break
+        }
+        lappend positional $word
+    }
+    if {[llength $positional] < 2} {
+        error "netlist: '[join $words]' has no nodes"
+    }
+    return [list [lrange $positional 0 end-1] [lindex $positional end]]
+}
+
+# copy of one subcircuit whose supply is split into one port per group
+# Assigned elements take the port of their group. An instance with assigned
+# elements below it is replaced by a split copy of its own subcircuit.
+proc bench::split_subcircuit {state_name key supply prefix} {
+    upvar 1 $state_name state
+    set cell [dict get $state cells $key]
+    set supply_key [string tolower $supply]
+    set used {}
+    set body {}
+    foreach words [dict get $cell lines] {
+        set element [string tolower [lindex $words 0]]
+        set path $prefix$element
+        set line $words
+        set group {}
+        if {[dict exists $state assignment $path]} {
+            set group [dict get $state assignment $path]
+            dict set state uses $path 1
+        }
+        if {[string index $element 0] eq "x"} {
+            lassign [bench::instance_parts $words] nodes child
+            set child_key [string tolower $child]
+            if {![dict exists $state cells $child_key]} {
+                error "netlist: $path uses the unknown subcircuit $child"
+            }
+            set child_ports [dict get $state cells $child_key ports]
+            if {[llength $child_ports] != [llength $nodes]} {
+                error "netlist: $path has [llength $nodes] nodes, but $child has [llength $child_ports] ports"
+            }
+            set places [lsearch -all -exact [string tolower $nodes] $supply_key]
+            set below [lsearch -all -glob [dict keys [dict get $state assignment]] $path.*]
+            if {$group ne {} && [llength $below]} {
+                error "netlist: $path is assigned whole and in parts"
+            }
+            if {[llength $places] && $group ne {}} {
+                foreach place $places {
+                    lset line [expr {$place + 1}] ${supply}_$group
+                }
+                lappend used $group
+            } elseif {[llength $places] && [llength $below]} {
+                if {[llength $places] > 1} {
+                    error "netlist: $path ties $supply to more than one port of $child"
+                }
+                set place [lindex $places 0]
+                lassign [bench::split_subcircuit state $child_key [lindex $child_ports $place] $path.] copy groups
+                set replaced [lmap group $groups {string cat ${supply}_$group}]
+                set line [concat [lindex $words 0] [lreplace $nodes $place $place {*}$replaced] $copy \
+                    [lrange $words [expr {[llength $nodes] + 2}] end]]
+                lappend used {*}$groups
+            } elseif {[llength $places]} {
+                error "netlist: $path takes $supply but has no group"
+            } elseif {$group ne {} || [llength $below]} {
+                error "netlist: $path is assigned a group but does not take $supply"
+            }
+        } else {
+            set places [lsearch -all -exact [string tolower $words] $supply_key]
+            if {[llength $places] && $group eq {}} {
+                error "netlist: $path takes $supply but has no group"
+            }
+            foreach place $places {
+                lset line $place ${supply}_$group
+            }
+            if {$group ne {}} {
+                lappend used $group
+            }
+        }
+        if {[regexp -nocase "(^|\[^\\w.\])[string map {. \\.} $supply](\[^\\w.\]|$)" [join [lrange $line 1 end]]]} {
+            error "netlist: '[join $words]' in [dict get $cell name] still refers to $supply"
+        }
+        lappend body [join $line]
+    }
+
+    # ports in the order of the group list
+    set groups [lmap group [dict get $state groups] {expr {$group in $used ? $group : [continue]}}]
+    set ports {}
+    foreach port [dict get $cell ports] {
+        if {[string tolower $port] eq $supply_key} {
+            lappend ports {*}[lmap group $groups {string cat ${supply}_$group}]
+        } else {
+            lappend ports $port
+        }
+    }
+    foreach group $groups {
+        if {[lsearch -exact [string tolower [dict get $cell ports]] [string tolower ${supply}_$group]] >= 0} {
+            error "netlist: [dict get $cell name] already has a port ${supply}_$group"
+        }
+    }
+
+    # one copy for every distinct split of the same subcircuit
+    set text [join $body \n]
+    set index 0
+    while {1} {
+        set copy [dict get $cell name]_metered[expr {$index ? $index : {}}]
+        if {![dict exists $state copies $copy]} {
+            dict set state copies $copy [dict create ports $ports text $text]
+            break
+        }
+        if {[dict get $state copies $copy ports] eq $ports && [dict get $state copies $copy text] eq $text} {
+            break
+        }
+        incr index
+    }
+    return [list $copy $groups]
+}
+
+# netlist text of a copy of top in which each group of elements has its own supply port
+# groups maps each group name to the paths of its elements (xc0.xpre is xpre
+# inside xc0). Every element that takes the supply must be in exactly one group.
+proc bench::metered_netlist {text top supply groups} {
+    set cells [bench::subcircuits $text]
+    set key [string tolower $top]
+    if {![dict exists $cells $key]} {
+        error "netlist: no subcircuit $top"
+    }
+    if {[lsearch -exact [string tolower [dict get $cells $key ports]] [string tolower $supply]] < 0} {
+        error "netlist: $top has no port $supply"
+    }
+    set assignment [dict create]
+    dict for {group paths} $groups {
+        if {![regexp {^[A-Za-z]\w*$} $group]} {
+            error "netlist: group name '$group' is not a plain word"
+        }
+        foreach path $paths {
+            set path [string tolower $path]
+            if {[dict exists $assignment $path]} {
+                error "netlist: $path is in groups [dict get $assignment $path] and $group"
+            }
+            dict set assignment $path $group
+        }
+    }
+    set state [dict create cells $cells assignment $assignment groups [dict keys $groups] uses {} copies {}]
+    lassign [bench::split_subcircuit state $key $supply {}] copy used
+
+    # every listed element must exist, and every group must feed something
+    foreach path [dict keys $assignment] {
+        if {![dict exists $state uses $path]} {
+            error "netlist: no element $path in $top"
+        }
+    }
+    foreach group [dict keys $groups] {
+        if {$group ni $used} {
+            error "netlist: group $group feeds nothing"
+        }
+    }
+    set lines {}
+    dict for {name split} [dict get $state copies] {
+        lappend lines ".subckt $name [join [dict get $split ports]]" [dict get $split text] ".ends $name"
+    }
+    return [dict create text [join $lines \n] name $copy ports [dict get $state copies $copy ports] \
+        supplies [lmap group [dict keys $groups] {string cat ${supply}_$group}]]
+}
+
+# largest whole number x in low..high whose measure stays within target
+# The measure must grow with x. Each trial aims at the target on a straight
+# line through the two points known nearest it, or through one point with the
+# given slope, and tests the neighbours of the crossing, so a good guess and
+# slope end the search in two trials.
+proc bench::largest_within {measure target guess slope low high {limit 12}} {
+    if {!($slope > 0) || $low > $high} {
+        error "search: bad slope $slope or range $low .. $high"
+    }
+    set known [dict create]
+    set next [expr {min(max(int(round($guess)), $low), $high)}]
+    while {1} {
+        if {[dict size $known] >= $limit} {
+            error "search: no result after $limit trials"
+        }
+        set value [uplevel 1 [list {*}$measure $next]]
+        if {![string is double -strict $value]} {
+            error "search: measure at $next gave '$value'"
+        }
+        dict set known $next $value
+
+        # nearest points on each side of the target
+        set below {}
+        set above {}
+        foreach x [lsort -integer [dict keys $known]] {
+            if {[dict get $known $x] <= $target} {
+                set below $x
+            } elseif {$above eq {}} {
+                set above $x
+            }
+        }
+        if {$below ne {} && $above ne {}} {
+            if {$above <= $below} {
+                error "search: the measure falls from $above to $below"
+            }
+            if {$above - $below == 1} {
+                return [dict create x $below value [dict get $known $below] trials [dict size $known]]
+            }
+        }
+        if {$below eq {} && [dict exists $known $low]} {
+            error "search: the measure at the lowest value $low is already [dict get $known $low], over $target"
+        }
+        if {$above eq {} && [dict exists $known $high]} {
+            error "search: the measure at the highest value $high is only [dict get $known $high], within $target"
+        }
+
+        # crossing of a line through the two points nearest the target, or one point and the slope
+        set nearest [lsort -real -index 1 [lmap x [dict keys $known] {list $x [expr {abs([dict get $known $x] - $target)}]}]]
+        lassign [lsort -integer [lmap pair [lrange $nearest 0 1] {lindex $pair 0}]] x0 x1
+        set rise $slope
+        if {$x1 ne {} && [dict get $known $x1] > [dict get $known $x0]} {
+            set rise [expr {([dict get $known $x1] - [dict get $known $x0]) / double($x1 - $x0)}]
+        }
+        set crossing [expr {$x0 + ($target - [dict get $known $x0]) / $rise}]
+        set first [expr {int(floor($crossing))}]
+        set next {}
+        foreach candidate [list $first [expr {$first + 1}]] {
+            set candidate [expr {min(max($candidate, $low), $high)}]
+            if {$below ne {} && $candidate <= $below || $above ne {} && $candidate >= $above} {
+                continue
+            }
+            if {![dict exists $known $candidate]} {
+                set next $candidate
+                break
+            }
+        }
+
+        # bisect or step outwards when the line gives nothing new
+        if {$next eq {}} {
+            if {$below ne {} && $above ne {}} {
+                set next [expr {($below + $above) / 2}]
+            } elseif {$below ne {}} {
+                set next [expr {min($below + 1, $high)}]
+            } else {
+                set next [expr {max($above - 1, $low)}]
+            }
+        }
+    }
+}
