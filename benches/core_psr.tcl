@@ -63,9 +63,11 @@ if {[catch {
     corebench::set_condition $release $worst_phase
     lassign [corebench::probe [dict get $drives $worst_phase] [list $pair_vds $pair_vdsat]] vds vdsat
 
-    # lower the line common mode by a common drive step, corrected twice
+    # lower the line common mode by a common drive step, corrected up to five times
+    # The lines' response to a common step is not linear, so the first
+    # corrections can leave it 2 mV off at the fast corners.
     set common [expr {$target / $gain}]
-    for {set pass 0} {$pass < 3} {incr pass} {
+    for {set pass 0} {$pass < 6} {incr pass} {
         corebench::set_condition $release {} $common
         set level [dict get [corebench::trial [dict get $baseline drive]] common]
         bench::say "common step [format %.3f $common] V gives [format %.1f [expr {$level * 1e3}]] mV"

@@ -89,10 +89,10 @@ does not work, because with the outputs held at VOP and the inputs at VDD the
 pair then conducts its full window current into the holding node. ``calsw``
 instead holds the lines through the first half of the pre-window phase, so the
 kick lands on held lines. The common source rests at about VOP between
-windows and still falls by about 0.45 V at tt, but the line drop from the
-window's opening to the strobe is now 11 to 25 mV over the corners (core_cal
-without mismatch, dl_drop_mv), most of it the release step of the ``calsw``
-pull-ups.
+windows and still falls by about 0.45 V at tt, but the lines move by at most
+19 mV from the window's opening to the strobe over the five corners (nominal
+core_cal on the circuits of commit 2e250bf, dl_drop_mv), most of it at
+sf_cold.
 
 Tail turn-on collapsed the cascode bias
 ---------------------------------------
@@ -168,6 +168,20 @@ leakage. The core benches now give every node a 100 GOhm shunt (18 pA at
 1.8 V), and the bench code accepts an operating point that a later method
 completed.
 
+Trip decisions that are not monotonic (open)
+--------------------------------------------
+In the CI run of commit 499a211, ff_hot sample 1 stopped with "trials around
+drive 0.0323 are not monotonic". Rerun from a scratch copy with every trial
+printed, the code-15 search at that sample decided 1 at a split of 8.78 mV but
+0 at 9.62, 10.12 and 11.12 mV, and 1 again from 10.31 mV, with the latch's
+previous decision the same in both cases. The decision therefore depends on
+more than the split and the stored Q. The suspects are the idle levels of the
+floating tail nodes, from which each transient's operating point starts, and
+the charge that the tail puts on VBC at turn-on, which a 10 % change of gm at
+the strobe turns into about 1 mV at this sample's 9 mV offset. The bench
+refuses such a trip point rather than report it, so the sample gives no value
+and the rows of this bench stand in ``signoff/pending`` until it is found.
+
 Bias start-up bench fell behind the references
 ----------------------------------------------
 The references of the bias were changed to the units the preamplifier and DAC
@@ -184,12 +198,17 @@ than the single-finger reference unit it is meant to copy. In the bias, one
 nf=20 device carried 16 % more current than twenty separate W 0.5 units.
 Mirrors now use separate devices, or fingers of exactly the reference width.
 
-Attempts on rows not yet met
-----------------------------
+Attempts on rows not met
+------------------------
 Each attempt names what was changed, the figure it gave and the run that gave
-it. "Run 1" is the whole sign-off of the second commit of this history
-(a976dc7), "run 2" that of the third (824e546), both on the schematic, at the
-five corners. The other runs were single benches at tt in a scratch folder.
+it. "Run 1" is the whole sign-off of commit a976dc7 and "run 2" that of
+824e546, both on the schematic at the five corners. The first build's other
+runs were single benches at tt in a scratch folder. For this build, "core_cal
+at the corners" means ``signoff sim signoff/read_path.toml core_cal`` at each
+corner with 20 mismatch samples, "nominal core_cal" the same bench without
+mismatch from a scratch copy of the project, and "dac at the corners"
+``signoff sim signoff/read_path.toml dac`` at each corner, each on the commit
+named.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +256,59 @@ five corners. The other runs were single benches at tt in a scratch folder.
      - Outputs reset between windows.
      - Run 2: 4.50 mV at ff_hot sample 5, 2.11 mV at tt.
 
-These rows all trace to the open failures above, mainly the preamplifier that
-is strobed before its common mode settles, so the next attempts change the
-preamplifier rather than the timing again.
+   * - trim_step
+     - Window at the operating point, lines released at EN.
+     - Steps of 1.77 to 2.72 mV at the low codes at tt, 1.86 mV in a DC
+       analysis (scratch dac run, commit 7b5a89e).
+   * - trim_step
+     - Lines released as the loads turn on, dummy DAC units, holds open with
+       the loads.
+     - 1.91 mV at tt, 1.89 mV at ss_cold, 2.24 mV at ff_hot, 2.21 mV at
+       sf_cold, 2.30 mV at fs_hot (dac at the corners, circuits of commit
+       7f9a5d0, and the same in the CI run of commit 499a211). The whole
+       transfer is 10 to 20 % steeper than in a DC analysis at the last
+       three. A smaller unit cannot serve, since ss_cold's range of 28.75 mV
+       and fs_hot's step of 2.30 mV leave no scale factor that meets both.
+   * - residual_after_temperature_change
+     - Window at the operating point, lines released as the loads turn on.
+     - 4.89 mV at tt sample 2 (core_cal at tt, commit 3a7aa6b).
+   * - residual_after_temperature_change
+     - Dummy DAC units, holds open with the loads.
+     - 4.51 mV at tt sample 5, 6.13 mV at ss_cold sample 2 (core_cal at tt
+       and ss_cold, commit 5e478f0).
+   * - residual_after_temperature_change
+     - Latch input pair W 4, L 0.5, so the latch offset that the gain at the
+       strobe divides shrinks by about 2.
+     - 3.68 mV at tt sample 2, now met there, but 6.34 mV at ss_cold sample
+       1 and more than 4 mV at ff_hot, sf_cold and fs_hot too (CI run of
+       commit 499a211).
+   * - window_load_current, window_saturation
+     - Loads W 4, hold switches on lvt devices.
+     - 14.7 % and 82 mV at sf_cold, but 50.0 mV for the auxiliary source at
+       fs_hot (nominal core_cal at the corners, working tree between commits
+       7b5a89e and 3a7aa6b).
+   * - window_load_current, window_saturation
+     - Loads W 3.5, so the headroom splits between the pair at sf_cold and
+       the auxiliary sources at the hot corners.
+     - 18.7 % and 66.7 mV at sf_cold, 65.2 mV at fs_hot (nominal core_cal,
+       same working tree).
+   * - window_load_current, window_saturation
+     - Dummy DAC units, holds open with the loads, larger latch.
+     - 38.4 % and 39.7 mV for the pair at sf_cold (nominal core_cal, circuits
+       of commit 7f9a5d0).
+   * - window_load_current, window_saturation
+     - Auxiliary sources at L 1 (W doubled) so their current follows the core
+       reference, a larger VBP cancellation step, holds open at EN.
+     - 2.9 % and 60 mV at sf_cold, but 23 % and 34 mV common mode at tt and
+       16 mV for the auxiliary source at ff_hot, because the larger
+       auxiliary drains dump more charge as they turn on. Reverted (nominal
+       core_cal, scratch).
+   * - supply_current
+     - First build.
+     - 131.9 uA at tt (run 2), met.
+   * - supply_current
+     - This build, no change made for this row yet.
+     - 160.2 uA at tt (column at tt on the circuits of commit 2e250bf) and
+       158.8 uA in the CI run of commit 499a211, broken down in the README.
+
+The rows still missed are listed in ``signoff/pending`` with their figures.
