@@ -50,9 +50,9 @@ Every figure below comes from one whole sign-off run on the schematic, the `make
 | Smallest saturation margin at the strobe (project row) | at least 50 mV | see below | | | |
 | Offset before trim (stretch, reported) | | 10.6 mV | 16.4 mV | fs_hot sample 13 | reported |
 
-The three rows of the window's operating point were run without mismatch in core_cal at each corner on the circuits of commit 7f9a5d0 (nominal core_cal from a scratch copy): load current 6.1 %, 1.9 %, 5.9 %, 38.4 % and 13.7 %, output common mode 8.7, 1.7, 11.7, 28.3 and 29.4 mV, and smallest margin 140, 120, 71, 40 and 67 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot. sf_cold misses two of them, because VOP from the replica sits about 80 mV under the operating common mode there.
+The three rows of the window's operating point were run without mismatch as core_op at each corner on commit 80f534f (`signoff sim signoff/read_path.toml core_op`): load current 6.1 %, 1.8 %, 5.9 %, 38.3 % and 13.7 %, output common mode 8.7, 1.6, 11.7, 28.2 and 29.4 mV, and smallest margin 140, 120, 71, 40 and 67 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot. sf_cold misses two of them, because VOP from the replica sits about 80 mV under the operating common mode there, and fs_hot meets the common-mode row with 0.6 mV to spare.
 
-After that run, the common-mode step of core_psr may be corrected five times instead of twice, and the window rows take their figures from a second entry of core_cal, core_op, which runs without mismatch. Neither change has been through a whole sign-off run yet.
+After that run, the common-mode step of core_psr may be corrected five times instead of twice, and the window rows take their figures from core_op. Neither change has been through a whole sign-off run yet. core_psr rerun at ff_hot, sf_cold and fs_hot on commit 80f534f (`signoff sim signoff/read_path.toml core_psr --corner CORNER`) gave a value for each of the 15 samples, with ripple shifts of at most 1.32 mV and common-mode shifts of at most 0.62 mV.
 
 Each missed row, with its figure and reason, stands in `signoff/pending`, and `doc/failures.rst` records the attempts made on it.
 
