@@ -44,7 +44,7 @@ XMT10 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=1 ad=0.29 as=0.58 pd=2.58
 * diode loads, 10 uA a side, opened at the source between windows
 * The drop of about 0.49 V stays well under the pair's body-raised threshold with
 * inputs at VDD. The width splits the headroom between the pair at sf_cold and the
-* auxiliary sources at the hot corners, which both keep about 70 mV.
+* auxiliary sources at the hot corners.
 XL1 OUTN OUTN LN VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 nf=2 l=0.35 ad=0.5075 as=1.015 pd=4.08 ps=8.16
 XL2 OUTP OUTP LP VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 nf=2 l=0.35 ad=0.5075 as=1.015 pd=4.08 ps=8.16
 XLS1 LN PRE_EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

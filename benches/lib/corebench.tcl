@@ -24,7 +24,6 @@ namespace eval corebench {
 # sense cycle times for a given precharge release
 proc corebench::timeline {release} {
     dict set timing release $release
-    dict set timing step [expr {$release + 0.3e-9}]
     dict set timing sae [expr {$release + 0.6e-9}]
     dict set timing sae_off [expr {$release + 5.6e-9}]
     dict set timing stop [expr {$release + 6.6e-9}]
