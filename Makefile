@@ -14,9 +14,29 @@ SMOKE_TRIM := 11
 SMOKE_CYCLES := 23
 SMOKE_RELEASES := 5
 
-.PHONY: logic test-logic test-benches signoff test clean dac-mismatch crossings
+.PHONY: logic test-logic test-benches signoff test clean dac-mismatch crossings logic-bench flow plots model-mc layout png datasheet
 
 logic: $(LOGIC_LIB)
+
+LAYOUT_GDS := $(BUILD)/gds/sense_core.gds
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT_GDS)
+
+# Draw the sense core with Magic's device generators
+$(LAYOUT_GDS): layout/sense_core.tcl
+	@echo "layout: drawing $@"
+	@mkdir -p $(BUILD)/gds
+	SENSE_CORE_OUT=$(BUILD)/gds magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sense_core.tcl \
+		> $(BUILD)/gds/magic.log 2>&1 || { cat $(BUILD)/gds/magic.log; exit 1; }
+	@test -f $@ || { echo "layout: $@ was not written"; exit 1; }
+
+png: doc/sense_core_layout.png
+
+# Render the layout picture
+doc/sense_core_layout.png: $(LAYOUT_GDS) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # Build the d_cosim library
 # vlnggen quits with status 0 even when Verilator or g++ fails, so the library file is checked afterwards.
@@ -57,7 +77,7 @@ test-benches:
 	tclsh tests/tcl/run.tcl
 
 # Run every sign-off configuration whole, then show what stays open
-signoff: logic
+signoff: logic layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff: $$config"; \
@@ -84,6 +104,50 @@ crossings: logic
 				--out build/crossings/$$corner.$$bench || exit 1; \
 		done; \
 	done 2>&1 | tee $(BUILD)/crossings.log
+
+# Run the logic bench around the model and the reset test, as the sign-off does
+logic-bench:
+	@mkdir -p $(BUILD)/logic_bench
+	SIGNOFF_DIR=$(CURDIR)/$(BUILD)/logic_bench tclsh benches/logic.tcl | tee $(BUILD)/logic_bench.log
+	@grep -qx 'failures = 0' $(BUILD)/logic_bench.log || { echo "logic-bench: failed checks"; exit 1; }
+	@grep -qx 'unknown_outputs = 0' $(BUILD)/logic_bench.log || { echo "logic-bench: unknown outputs"; exit 1; }
+
+# Take the calibration logic through the stock flow, about a minute on two cores
+flow:
+	flow/run.sh $(BUILD)/flow
+
+# Residual offset after calibration over 1000 offset draws of the model, outside CI
+# The step is the tt fit of the model bench, and the sigma the plan's offset before trim.
+MC_SIGMA_MV := 5.0
+MC_STEP_MV := 1.888
+MC_SEED := 1
+model-mc:
+	@mkdir -p $(BUILD)/model
+	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/model/calibration_mc.vvp \
+		-Pcalibration_mc.SIGMA_MV=$(MC_SIGMA_MV) -Pcalibration_mc.STEP_MV=$(MC_STEP_MV) \
+		-Pcalibration_mc.SEED=$(MC_SEED) \
+		rtl/sense_cal.sv model/medlar_sense.sv model/calibration_mc.sv
+	vvp -n $(BUILD)/model/calibration_mc.vvp | tee $(BUILD)/model/calibration_mc.log
+	@grep -qx 'searches without done: 0' $(BUILD)/model/calibration_mc.log \
+		|| { echo "model-mc: a search did not finish"; exit 1; }
+
+# Draw the datasheet's plots from a sign-off run of the read path
+# matplotlib is installed into a virtual environment under build, outside CI.
+SIGNOFF_RUN ?= $(BUILD)/signoff/read_path
+PLOT_ENV := $(BUILD)/plot_env
+$(PLOT_ENV)/bin/python:
+	python3 -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install --quiet matplotlib
+plots: $(PLOT_ENV)/bin/python
+	$(PLOT_ENV)/bin/python doc/plots.py $(SIGNOFF_RUN) doc
+
+# Write the datasheet's results table and plots from the sign-off runs in build
+RUN_NAME ?= the sign-off run in $(BUILD)
+datasheet: plots
+	for document in doc/datasheet.md README.md; do \
+		python3 doc/results_table.py $$document "$(RUN_NAME)" \
+			signoff/read_path.toml:$(SIGNOFF_RUN) signoff/sense_core.toml:$(BUILD)/signoff/sense_core || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -34,6 +34,16 @@ if {[dict get $options breakdown] ni {all tt none}} {
 cd [dict get $context dir]
 bench::spiceinit $context
 
+# include the levels above the listed cells, which signoff leaves out so a drawn cell's extraction shows through
+set upper_files [lmap cell {column read_path} {file join $bench::root circuits $cell.spice}]
+set upper_includes [lmap file $upper_files {string cat ".include " $file}]
+set upper_text {}
+foreach file $upper_files {
+    set handle [open $file]
+    append upper_text [read $handle] \n
+    close $handle
+}
+
 # checkerboard of the accessed column; load columns hold the opposite phase
 proc data {row} { expr {$row % 2} }
 proc load_data {row} { expr {1 - $row % 2} }
@@ -207,7 +217,8 @@ proc width_deck {} {
     # to 1 for the XSPICE instances. With the default of 7 this deck put the
     # strobe 0.2 ns early and the split 8 mV high.
     lappend body ".save v(xdut.dl) v(xdut.dlb) v(xdut.en) v(xdut.lclk) v(sae) v(q)" ".option klu trtol=1"
-    return [bench::deck $context width.sp "Column bench, window timing and wordline width" [join $body \n]]
+    global upper_includes
+    return [bench::deck $context width.sp "Column bench, window timing and wordline width" [join [concat $upper_includes $body] \n]]
 }
 
 # wordline pulses of every trial, by the shared read timing
@@ -433,11 +444,17 @@ set saves {v(q) v(sae) v(xdut.dl) v(xdut.dlb) v(xdut.en) v(xdut.lclk) v(rst_a) v
 lappend saves v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 for {set r 0} {$r < $rows} {incr r} { lappend saves v(xdut.wl$r) }
 for {set c 0} {$c < 16} {incr c} { lappend saves v(flips$c) }
-lappend saves "@m.xdut.xsc.xpre.xl1.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
-    "@m.xdut.xsc.xpre.xmp1.msky130_fd_pr__nfet_01v8\[vds\]" \
-    "@m.xdut.xsc.xpre.xmp1.msky130_fd_pr__nfet_01v8\[vdsat\]"
+set handle [open [dict get $context netlist]]
+set cell_text [read $handle]
+close $handle
+set schematic [bench::schematic_text {sense_core preamp trimdac latch}]
+set load_vectors [bench::device_vectors $cell_text $schematic sense_core xdut.xsc xpre.xl1 id]
+set pair_vds [bench::device_vectors $cell_text $schematic sense_core xdut.xsc xpre.xmp1 vds]
+set pair_vdsat [bench::device_vectors $cell_text $schematic sense_core xdut.xsc xpre.xmp1 vdsat]
+foreach pair [dict get $load_vectors vectors] { lappend saves [lindex $pair 0] }
+lappend saves [lindex [dict get $pair_vds vectors] 0 0] [lindex [dict get $pair_vdsat vectors] 0 0]
 lappend body ".save [join $saves { }]" ".option klu"
-set deck [bench::deck $context main.sp "Column bench, read path from power-up" [join $body \n]]
+set deck [bench::deck $context main.sp "Column bench, read path from power-up" [join [concat $upper_includes $body] \n]]
 
 bench::say "main run, $rows rows, [format %.0f $stop] ns"
 set started [clock milliseconds]
@@ -489,9 +506,14 @@ bench::say "calibrated code $code after $cal_cycles cycles"
 
 # load current and pair margin at the last calibration strobe
 set t_strobe [measure t_last_strobe "when v(xdut.lclk)=$half rise=15 td=$t_release"]
-set load_ua [expr {1e6 * abs([measure load_id "find @m.xdut.xsc.xpre.xl1.msky130_fd_pr__pfet_01v8_lvt\[id\] at=$t_strobe"])}]
-set pair_vds [measure pair_vds "find @m.xdut.xsc.xpre.xmp1.msky130_fd_pr__nfet_01v8\[vds\] at=$t_strobe"]
-set pair_vdsat [measure pair_vdsat "find @m.xdut.xsc.xpre.xmp1.msky130_fd_pr__nfet_01v8\[vdsat\] at=$t_strobe"]
+set load_id 0.0
+set index 0
+foreach pair [dict get $load_vectors vectors] {
+    set load_id [expr {$load_id + [measure load_id[incr index] "find [lindex $pair 0] at=$t_strobe"]}]
+}
+set load_ua [expr {1e6 * abs($load_id * [dict get $load_vectors scale])}]
+set pair_vds [expr {[lindex [dict get $pair_vds vectors] 0 1] * [measure pair_vds "find [lindex [dict get $pair_vds vectors] 0 0] at=$t_strobe"]}]
+set pair_vdsat [measure pair_vdsat "find [lindex [dict get $pair_vdsat vectors] 0 0] at=$t_strobe"]
 
 # each read: decision, split at the strobe, wordline to data
 spicepipe::send $spice "let split = v(xdut.dl)-v(xdut.dlb)"
@@ -556,6 +578,26 @@ for {set c 0} {$c < 16} {incr c} {
 }
 
 set idd [expr {-1e6 * [measure idd_avg "avg i(vdd) from=[lindex $idd_window 0]n to=[lindex $idd_window 1]n"]}]
+
+# sample the second checkerboard read for the datasheet's waveform plot
+if {[dict get $context base] eq "tt"} {
+    set read [lindex $reads 1]
+    set t0 [expr {[dict get $read start] * 1e-9}]
+    set signals [list wl v(xdut.wl[dict get $read row]) sae v(sae) en v(xdut.en) dl v(xdut.dl) \
+        dlb v(xdut.dlb) lclk v(xdut.lclk) q v(q)]
+    set handle [open [file join [dict get $context dir] read_wave.csv] w]
+    puts $handle "time_ns,[join [dict keys $signals] ,]"
+    for {set point 0} {$point <= 250} {incr point} {
+        set t [expr {$t0 + $point * 20e-12}]
+        set values [list [format %.3f [expr {$t * 1e9}]]]
+        foreach {key vector} $signals {
+            lappend values [format %.4f [measure wave_$key "find $vector at=$t"]]
+        }
+        puts $handle [join $values ,]
+    }
+    close $handle
+    bench::say "wrote read_wave.csv, read 2 from [format %.2f [expr {$t0 * 1e9}]] ns"
+}
 spicepipe::stop $spice
 
 bench::say "read errors $read_errors, flipped cells $flips"
@@ -596,7 +638,7 @@ for {set c 0} {$c < 16} {incr c} {
     for {set r 0} {$r < 16} {incr r} { dict lappend groups rest xc$c.x$r }
 }
 set handle [open [dict get $context netlist]]
-set netlist [read $handle]
+set netlist "[read $handle]\n$upper_text"
 close $handle
 if {[catch {bench::metered_netlist $netlist read_path VDD $groups} metered]} {
     bench::fail $metered
@@ -632,7 +674,7 @@ lappend body "Vcal cal 0 0" "Vcal_rel cal_rel 0 0" "Vfire cal_fire 0 0" [cell_ic
 
 # trtol as in the main run, see the width deck
 lappend body ".save i(vdd) [join [lmap group [dict keys $groups] {string cat i(vmeter_$group)}] { }]" ".option klu trtol=1"
-set deck [bench::deck $context breakdown.sp "Column bench, supply current by block group" [join $body \n]]
+set deck [bench::deck $context breakdown.sp "Column bench, supply current by block group" [join [concat $upper_includes $body] \n]]
 
 bench::say "supply breakdown run, [format %.0f $window_stop] ns"
 set started [clock milliseconds]

@@ -23,7 +23,7 @@ proc figure_name {temperature} {
     return "residual_[string map {- m} [format %g $temperature]]_mv"
 }
 
-corebench::start $context core_cal.cir "* Sense core calibration" [corebench::op_saves]
+corebench::start $context core_cal.cir "* Sense core calibration"
 if {[catch {
     # calibrate once from the supply ramp
     set calibration [corebench::calibrate]

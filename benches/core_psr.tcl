@@ -4,13 +4,14 @@ source [file join [file dirname [info script]] lib corebench.tcl]
 
 set context [bench::context core_psr]
 set options [bench::options $argv {release_ns 20 resolution_mv 0.05 common_mv -150}]
-set pair_vds {@m.xcore.xpre.xmp1.msky130_fd_pr__nfet_01v8[vds]}
-set pair_vdsat {@m.xcore.xpre.xmp1.msky130_fd_pr__nfet_01v8[vdsat]}
 set started [clock milliseconds]
 set release [expr {[dict get $options release_ns] * 1e-9}]
 set target [expr {[dict get $options common_mv] * 1e-3}]
 
-corebench::start $context core_psr.cir "* Sense core supply and common-mode rejection" [list $pair_vds $pair_vdsat]
+corebench::start $context core_psr.cir "* Sense core supply and common-mode rejection"
+set pair_vds [dict get [corebench::op_vectors] pair_n_vds]
+set pair_vdsat [dict get [corebench::op_vectors] pair_n_vdsat]
+set pair_vectors [list [lindex [dict get $pair_vds vectors] 0 0] [lindex [dict get $pair_vdsat vectors] 0 0]]
 if {[catch {
     # calibrate once from the supply ramp
     set calibration [corebench::calibrate]
@@ -61,7 +62,9 @@ if {[catch {
 
     # probe the pair at the worst phase
     corebench::set_condition $release $worst_phase
-    lassign [corebench::probe [dict get $drives $worst_phase] [list $pair_vds $pair_vdsat]] vds vdsat
+    lassign [corebench::probe [dict get $drives $worst_phase] $pair_vectors] vds vdsat
+    set vds [corebench::combine $pair_vds [list $vds]]
+    set vdsat [corebench::combine $pair_vdsat [list $vdsat]]
 
     # lower the line common mode by a common drive step, corrected up to five times
     # The lines' response to a common step is not linear, so the first

@@ -7,7 +7,7 @@ set options [bench::options $argv {release_ns 2 resolution_mv 0.05}]
 set started [clock milliseconds]
 
 # start the sense core with its logic
-corebench::start $context dac.cir "* Trim DAC transfer" [corebench::op_saves]
+corebench::start $context dac.cir "* Trim DAC transfer"
 corebench::set_condition [expr {[dict get $options release_ns] * 1e-9}]
 
 # scale the search to the coupling of the drive into the lines

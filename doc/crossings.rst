@@ -18,8 +18,7 @@ uses only to check that it is a known one.
 ``make crossings`` repeats the two supply crossings through ``signoff sim``
 with ``--at vdd=1.62`` at ff_hot and fs_hot. That differs from the runs below
 in one respect: ff_hot carries the low resistor corner. The column bench is in
-that target too, but it was not run at any crossing yet, so the array,
-precharge, mux and write driver have not been checked there.
+that target too, and its runs at the two supply crossings are recorded below.
 
 Sense core (core_cal, nominal)
 ------------------------------
@@ -84,6 +83,44 @@ Bias (start-up deck)
      - 0.32 / 0
      - 5.45
      - 151
+
+Column bench at the low-supply hot crossings
+--------------------------------------------
+
+The whole read path was run through its column bench at the two fast and hot
+crossings with the low supply, on the schematic, after the timer's detectors
+were cut (working tree after commit e821560):
+
+``signoff sim signoff/read_path.toml column --corner CORNER --at vdd=1.62 --samples 0 --schematic``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - t_read, ns
+     - Read errors, other-column, full-pulse, flipped cells
+     - Split at the strobe, mV
+     - Wordline width, ps
+     - Calibration cycles
+     - Supply current, uA
+   * - ff_hot at 1.62 V (res and cap low)
+     - 0.879
+     - 0, 0, 0, 0
+     - 53.7
+     - 20
+     - 23
+     - 215.2
+   * - fs_hot at 1.62 V (res and cap typical)
+     - 1.013
+     - 0, 0, 0, 0
+     - 54.3
+     - 43
+     - 23
+     - 178.1
+
+Both write, calibrate and read the checkerboard without error. The supply
+current is not a row there, since the specification states it at the typical
+corner only.
 
 What the crossings show
 -----------------------

@@ -43,7 +43,7 @@ First review
      - Every offset trial repeated the calibration.
      - About 2.7 hours of CI on 8 cores.
      - serious
-     - ``sense_cal`` has force and code inputs. Each sample calibrates once and
+     - ``sense_cal`` has trim_force and trim_code inputs. Each sample calibrates once and
        holds its code for its searches in the same ngspice process.
      - The bench CPU table in the README.
    * - R4

@@ -168,6 +168,63 @@ leakage. The core benches now give every node a 100 GOhm shunt (18 pA at
 1.8 V), and the bench code accepts an operating point that a later method
 completed.
 
+Timer detectors conducted through their ramps
+---------------------------------------------
+The timer drew 38.7 uA at 100 M reads/s, and a per-device charge count of
+the timer at tt (scratch deck with the bias, sense core and calsw as loads)
+put about 9 uA in the four ramp detectors. Each detector is an inverter whose
+input ramps slowly through its threshold, so both of its devices conduct for
+most of the ramp. The detectors were cut to W 1 and 0.42 at the same skew,
+the ramps run on one core unit with smaller capacitors, and the delays were
+set again to within 5 ps of EN at tt. The timer now draws 31.8 uA. The strobe
+comes 1.11 ns after EN at tt instead of 1.06 ns, and 0.81 ns at ff_hot
+against 0.83 ns, so the strobe still follows the core.
+
+Drawn core carried three times the output capacitance
+------------------------------------------------------
+The first drawn core placed every row of the preamplifier, DAC and latch
+along one long stack with a routing channel on its left. Its extraction gave
+each output about 100 fF of wiring and each DAC node 30 to 45 fF, against
+about 90 fF of device capacitance on an output in the schematic, and the
+latch on it decided wrongly at tt and ff_hot for a 10 mV input. The layout was
+redrawn mirror-symmetric about one axis, with the latch on the output rows,
+the steering switches beside the outputs and every twin net on mirrored
+tracks. The outputs now carry about 71 fF each, equal within 0.7 fF, and the
+largest DAC node 18 fF (``signoff extract signoff/sense_core.toml
+sense_core``). That is still twice the wiring aimed at.
+
+VBP bus beside PRE_EN_B
+-----------------------
+In the redrawn core the VBP and PRE_EN_B trunks ran side by side down the
+whole stack, 25 fF of coupling. PRE_EN_B falls as the window opens, which
+pulled VBP 41 mV down at the strobe, so the auxiliary sources pushed the
+outputs 90 mV above their settled common mode and the loads carried half
+their current (core_op at tt on the extraction). Bias trunks and buses now
+keep the wide spacing of the twin nets. The coupling is gone, and core_op on
+the extraction gives 8.1 %, 10.1 mV and 145 mV at tt and 5.2 %, 8.2 mV and
+86 mV at ff_hot for the three window rows.
+
+Drawn latch still resolving at the window's end (open)
+------------------------------------------------------
+At sf_cold the drawn latch, with about 18 fF of wiring on each regenerative
+node, had not reached the rails when SAE fell in a trip-search trial close
+to balance (Q 0.62 V, QB 0.48 V), and the core bench stopped there. A trip
+search drives the latch at its metastable point on purpose, so the core bench
+now takes such a decision by the sign of Q - QB and reports it, and fails
+only when Q and QB stay within 0.1 V. Reads, with a 60 mV split, are not
+affected, but the regeneration time of the drawn latch is longer than the
+schematic's and is not yet sized for the wiring.
+
+Trim step on the drawn core
+---------------------------
+On the extraction the trip point moves 2.60 mV between codes 15 and 16 at
+tt, while a DC analysis of the same netlist gives 1.85 mV. The schematic
+shows the same effect at only a few percent at tt. The difference grows with
+the output and DAC node capacitance and shrinks slowly as the strobe comes
+later (2.49, 2.40 and 2.32 mV for strobes 1.15, 1.30 and 1.50 ns after EN on
+an earlier extraction), so the strobe timing of the schematic leaves the
+drawn core short of its settled step. It stays open, see the attempts below.
+
 Trip decisions that are not monotonic (open)
 --------------------------------------------
 In the CI run of commit 499a211, ff_hot sample 1 stopped with "trials around
@@ -310,5 +367,23 @@ named.
      - This build, no change made for this row yet.
      - 160.2 uA at tt (column at tt on the circuits of commit 2e250bf) and
        158.8 uA in the CI run of commit 499a211, broken down in the README.
+   * - supply_current
+     - Timer detectors cut to W 1 and 0.42, ramps on one core unit with
+       smaller capacitors (timer 38.7 uA to 31.8 uA).
+     - 152.0 uA at tt (``signoff sim signoff/read_path.toml column --corner
+       tt`` on the working tree after commit e821560, schematic).
+   * - supply_current
+     - VOP replica at half current (lvt W 0.875, tail unit doubled in series),
+       which saves 2.7 uA.
+     - Rejected before a column run. A DC analysis of the bias moved VOP up by
+       38 mV at ff_hot and 35 mV at fs_hot, which would break the window's
+       30 mV common-mode row there (scratch DC decks at the five corners).
+   * - trim_step
+     - Drawn core, strobe moved from 1.15 ns to 1.30 and 1.50 ns after EN
+       (timer capacitor XR2C W 1.6 and 2.2 in scratch copies).
+     - 2.49, 2.40 and 2.32 mV between codes 15 and 16 at tt (core_op at tt on
+       the first redrawn extraction, scratch copies of the working tree). Not
+       kept, because the read time at ss_cold would take the rest of its
+       margin before the step reaches 2.0 mV.
 
 The rows still missed are listed in ``signoff/pending`` with their figures.

@@ -4,8 +4,8 @@ module sense_cal (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       q,
-  input  logic       \force ,
-  input  logic [4:0] code,
+  input  logic       trim_force,
+  input  logic [4:0] trim_code,
   output logic [4:0] trim,
   output logic       cal,
   output logic       cal_rel,
@@ -17,13 +17,11 @@ module sense_cal (
   localparam logic [1:0] SETTLE = 2'd1;
   localparam logic [1:0] SEARCH = 2'd2;
 
-  // The port keeps its schematic name, which is a reserved word, so it is escaped.
-  // It has no synchroniser, so it must only change while rst_n is low.
-  logic forced;
-  assign forced = \force ;
-
-  logic [1:0] sync;
+  logic [2:0] sync;
   logic       rst_sync_n;
+  logic       force_stage;
+  logic       forced;
+  logic       override;
   logic [1:0] state;
   logic [1:0] phase;
   logic [4:0] trial;
@@ -38,10 +36,21 @@ module sense_cal (
 
   // Synchronise reset release
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sync <= 2'b00;
-    else        sync <= {sync[0], 1'b1};
+    if (!rst_n) sync <= 3'b000;
+    else        sync <= {sync[1:0], 1'b1};
 
   assign rst_sync_n = sync[1];
+
+  // Synchronise the override
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {forced, force_stage} <= 2'b00;
+    else        {forced, force_stage} <= {force_stage, trim_force};
+
+  // Take the override straight from the pin until the synchronised copy is valid
+  // Benches and testers hold a code with rst_n low, where no flop runs, so the pin can act directly.
+  // The direct path closes one edge after the synchronised copy takes over, so done and trim do not
+  // glitch at the handover when trim_force is held through reset.
+  assign override = forced || (trim_force && !sync[2]);
 
   // Decide whether the next cycle fires the latch
   assign fire_next = !forced && !finished &&
@@ -62,7 +71,7 @@ module sense_cal (
       finished  <= 1'b0;
       fire_rise <= 1'b0;
     end else if (forced) begin
-      // Hold the search at its start
+      // Hold the search at its start, so releasing the override runs a new calibration
       state     <= IDLE;
       phase     <= 2'd0;
       trial     <= 5'b10000;
@@ -107,10 +116,11 @@ module sense_cal (
 
   // Drive outputs
   // The two fire flops switch on opposite clock edges, so the XOR never sees both inputs move together.
-  assign cal_fire = !forced && (fire_rise ^ fire_fall);
-  assign cal_rel  = !forced && release_lines;
-  assign trim     = forced ? code : result;
-  assign done     = forced || finished;
+  // A pulse that has started when the override arrives runs to its end and its decision is dropped.
+  assign cal_fire = fire_rise ^ fire_fall;
+  assign cal_rel  = release_lines;
+  assign trim     = override ? trim_code : result;
+  assign done     = override || finished;
   assign cal      = !done;
 
 endmodule

@@ -430,3 +430,134 @@ proc bench::largest_within {measure target guess slope low high {limit 12}} {
         }
     }
 }
+
+# numeric value of a name=value parameter of an element line, with SPICE suffixes
+proc bench::parameter {words key} {
+    foreach word $words {
+        if {[regexp -nocase "^${key}=(\\S+)$" $word -> value]} {
+            if {![regexp -nocase {^([-+0-9.eE]+)(u|n|p|f|m|k)?$} $value -> number suffix]
+                    || ![string is double -strict $number]} {
+                error "netlist: $key=$value is not a number"
+            }
+            set scale [dict get {{} 1 u 1e-6 n 1e-9 p 1e-12 f 1e-15 m 1e-3 k 1e3} [string tolower $suffix]]
+            return [expr {$number * $scale}]
+        }
+    }
+    error "netlist: '[join $words]' has no $key"
+}
+
+# one device of a schematic cell, with its nodes named as in a flat extraction of that cell
+# The path runs through the cell's instances (xpre.xl1). Ports of the cell keep
+# their names, and a net inside instance xpre becomes xpre_net.
+proc bench::flat_device {schematic cell path} {
+    set cells [bench::subcircuits $schematic]
+    set key [string tolower $cell]
+    if {![dict exists $cells $key]} {
+        error "netlist: no subcircuit $cell in the schematic"
+    }
+    set names [dict create]
+    foreach port [dict get $cells $key ports] {
+        dict set names [string tolower $port] $port
+    }
+    set prefix {}
+    set parts [split [string tolower $path] .]
+    foreach part $parts {
+        set found {}
+        foreach words [dict get $cells $key lines] {
+            if {[string tolower [lindex $words 0]] eq $part} {
+                set found $words
+            }
+        }
+        if {$found eq {}} {
+            error "netlist: no element $part in $key"
+        }
+        lassign [bench::instance_parts $found] nodes subcircuit
+        set nodes [lmap node $nodes {
+            set node [string tolower $node]
+            expr {[dict exists $names $node] ? [dict get $names $node] : "$prefix$node"}
+        }]
+        set child [string tolower $subcircuit]
+        if {$part ne [lindex $parts end]} {
+            if {![dict exists $cells $child]} {
+                error "netlist: $part instantiates $subcircuit, which the schematic lacks"
+            }
+            set names [dict create]
+            foreach port [dict get $cells $child ports] node $nodes {
+                dict set names [string tolower $port] $node
+            }
+            set prefix "$prefix${part}_"
+            set key $child
+        } else {
+            if {[llength $nodes] != 4} {
+                error "netlist: $path is not a four-terminal device"
+            }
+            return [dict create model $subcircuit nodes $nodes w [bench::parameter $found w]]
+        }
+    }
+}
+
+# vectors of one device parameter of a cell, schematic or extracted
+# Returns pairs of vector and sign, and the scale from their sum to the one
+# schematic device. The sign marks a finger whose drain and source are swapped. An extraction splits fingers and may swap drain and
+# source, so its devices are found by model, gate and channel nodes.
+proc bench::device_vectors {netlist schematic cell prefix path parameter} {
+    set cells [bench::subcircuits $netlist]
+    set key [string tolower $cell]
+    if {![dict exists $cells $key]} {
+        error "netlist: no subcircuit $cell in the simulated netlist"
+    }
+    set device [bench::flat_device $schematic $cell $path]
+    set model [dict get $device model]
+    set flat 1
+    foreach words [dict get $cells $key lines] {
+        if {[string match -nocase x* [lindex $words 0]]} {
+            lassign [bench::instance_parts $words] nodes subcircuit
+            if {![string match -nocase sky130_fd_pr__* $subcircuit]} {
+                set flat 0
+            }
+        }
+    }
+    if {!$flat} {
+        return [dict create vectors [list [list "@m.$prefix.$path.m$model\[$parameter\]" 1]] scale 1.0]
+    }
+
+    lassign [string tolower [dict get $device nodes]] drain gate source
+    set vectors {}
+    set width 0.0
+    foreach words [dict get $cells $key lines] {
+        lassign [bench::instance_parts $words] nodes subcircuit
+        if {[string tolower $subcircuit] ne [string tolower $model] || [llength $nodes] != 4} {
+            continue
+        }
+        lassign [string tolower $nodes] d g s
+        if {$g ne $gate} {
+            continue
+        }
+        if {$d eq $drain && $s eq $source} {
+            set sign 1
+        } elseif {$d eq $source && $s eq $drain} {
+            set sign -1
+        } else {
+            continue
+        }
+        set name [string tolower [lindex $words 0]]
+        lappend vectors [list "@m.$prefix.$name.m$model\[$parameter\]" $sign]
+        set width [expr {$width + [bench::parameter $words w]}]
+    }
+    if {![llength $vectors]} {
+        error "netlist: no extracted device of $cell matches $path ($model, gate $gate, channel $drain $source)"
+    }
+    return [dict create vectors $vectors scale [expr {[dict get $device w] / $width}]]
+}
+
+# the schematic text of the cells that a path runs through
+proc bench::schematic_text {cells} {
+    variable root
+    set text {}
+    foreach cell $cells {
+        set handle [open [file join $root circuits $cell.spice]]
+        append text [read $handle] \n
+        close $handle
+    }
+    return $text
+}

@@ -18,15 +18,19 @@ namespace eval corebench {
     variable trial_count 0
     variable trial_limit 400
     variable forced {}
+    variable slow_decisions 0
     variable code_switch 0.6e-9
 }
 
 # sense cycle times for a given precharge release
+# A trial holds SAE for 7 ns, 2 ns longer than a read. Trials near balance
+# leave the drawn latch at sf_cold regenerating for up to about 2.5 ns after
+# the strobe, and a calibration decision has a whole 10 ns cal_fire pulse.
 proc corebench::timeline {release} {
     dict set timing release $release
     dict set timing sae [expr {$release + 0.6e-9}]
-    dict set timing sae_off [expr {$release + 5.6e-9}]
-    dict set timing stop [expr {$release + 6.6e-9}]
+    dict set timing sae_off [expr {$release + 7.6e-9}]
+    dict set timing stop [expr {$release + 8.6e-9}]
     return $timing
 }
 
@@ -106,13 +110,14 @@ proc corebench::deck_body {context library saves} {
     return $body
 }
 
-# write the deck and start ngspice in the run folder
+# write the deck and start ngspice in the run folder, saving the operating point's vectors too
 proc corebench::start {run_context file title {saves {}}} {
     variable chan
     variable context
     variable condition
     set context $run_context
     set library [bench::cosim_library]
+    set saves [lsort -unique [concat $saves [corebench::op_saves]]]
     set deck [bench::deck $context $file $title [corebench::deck_body $context $library $saves]]
     bench::spiceinit $context
     cd [dict get $context dir]
@@ -313,8 +318,18 @@ proc corebench::trial {drive {fresh 0}} {
     set at [expr {[dict get $timing stop] - 50e-12}]
     set q [spicepipe::measure $chan q_end "FIND v(q) AT=$at"]
     set qb [spicepipe::measure $chan qb_end "FIND v(qb) AT=$at"]
-    if {abs($q - $qb) < $half} {
+    # take a decision still resolving at the window's end by its sign
+    # A trip search drives the latch at its metastable point on purpose. The
+    # drawn latch at sf_cold can still be resolving when SAE falls there, with
+    # Q and QB apart but not yet at the rails. Only outputs that stay together
+    # are no decision at all.
+    if {abs($q - $qb) < 0.1} {
         error "corebench: latch unresolved at drive $drive (Q $q V, QB $qb V)"
+    }
+    if {abs($q - $qb) < $half} {
+        variable slow_decisions
+        incr slow_decisions
+        bench::say "latch still resolving at the window's end at drive [format %.4g $drive] (Q [format %.3f $q] V, QB [format %.3f $qb] V), taken by its sign"
     }
     set result [dict create split [expr {$line_p - $line_n}] decision [expr {$q > $qb ? 1 : 0}] \
         strobe $strobe onset $onset open $open common $common precharge $precharge \
@@ -442,35 +457,90 @@ proc corebench::offset_pretrim {trip15 trip16} {
     return [expr {abs(($trip15 + $trip16) / 2.0)}]
 }
 
-# operating point quantities of the sense core, as ngspice expressions
-proc corebench::op_expressions {} {
-    set nfet msky130_fd_pr__nfet_01v8
-    set pfet msky130_fd_pr__pfet_01v8
-    set expressions [dict create \
-        load_p_ua "@m.xcore.xpre.xl2.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
-        load_n_ua "@m.xcore.xpre.xl1.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
-        outp_v v(xcore.outp) outn_v v(xcore.outn) vbp_v v(vbp) vbu_v v(vbu) vop_v v(vop) \
-        vbn_v v(vbn) vbc_v v(vbc) tail_ua "@m.xcore.xpre.xmt1.$nfet\[id\]"]
-    foreach {name device} [list pair_p xpre.xmn1.$nfet pair_n xpre.xmp1.$nfet tail xpre.xmt1.$nfet \
-            cascode xpre.xmc1.$nfet aux_p xpre.xap1.$pfet aux_n xpre.xan1.$pfet unit xdac.xu4_1.$pfet \
-            sink xdac.xkp1.$nfet] {
-        dict set expressions ${name}_vds "@m.xcore.$device\[vds\]"
-        dict set expressions ${name}_vdsat "@m.xcore.$device\[vdsat\]"
+# operating point quantities of the sense core: nodes, and device parameters by schematic path
+proc corebench::op_quantities {} {
+    set nfet sky130_fd_pr__nfet_01v8
+    set quantities [dict create \
+        load_p_ua {device xpre.xl2 id} load_n_ua {device xpre.xl1 id} \
+        outp_v {node v(xcore.outp)} outn_v {node v(xcore.outn)} vbp_v {node v(vbp)} vbu_v {node v(vbu)} \
+        vop_v {node v(vop)} vbn_v {node v(vbn)} vbc_v {node v(vbc)} tail_ua {device xpre.xmt1 id}]
+    foreach {name path} {pair_p xpre.xmn1 pair_n xpre.xmp1 tail xpre.xmt1 cascode xpre.xmc1 \
+            aux_p xpre.xap1 aux_n xpre.xan1 unit xdac.xu4_1 sink xdac.xkp1} {
+        dict set quantities ${name}_vds [list device $path vds]
+        dict set quantities ${name}_vdsat [list device $path vdsat]
     }
-    return $expressions
+    return $quantities
+}
+
+# vectors of every quantity in the simulated netlist, found once a process
+# A current sums the fingers of an extracted device and scales the sum to one
+# schematic device. Other parameters take the first finger. ngspice gives a
+# finger's id in its direction of conduction whatever its terminal order, so
+# only vds takes the sign of a swapped finger.
+proc corebench::op_vectors {} {
+    variable resolved
+    if {[info exists resolved]} {
+        return $resolved
+    }
+    set handle [open [bench::setting netlist]]
+    set netlist [read $handle]
+    close $handle
+    set schematic [bench::schematic_text {sense_core preamp trimdac latch}]
+    set resolved [dict create]
+    dict for {name quantity} [corebench::op_quantities] {
+        if {[lindex $quantity 0] eq "node"} {
+            dict set resolved $name [dict create vectors [list [list [lindex $quantity 1] 1]] scale 1.0 combine first]
+        } else {
+            lassign $quantity kind path parameter
+            set found [bench::device_vectors $netlist $schematic sense_core xcore $path $parameter]
+            dict set found combine [expr {$parameter eq "id" ? "sum" : ($parameter eq "vds" ? "first" : "raw")}]
+            dict set resolved $name $found
+        }
+    }
+    return $resolved
 }
 
 proc corebench::op_saves {} {
-    return [dict values [corebench::op_expressions]]
+    set saves {}
+    dict for {name found} [corebench::op_vectors] {
+        foreach pair [dict get $found vectors] {
+            lappend saves [lindex $pair 0]
+        }
+    }
+    return [lsort -unique $saves]
+}
+
+# one quantity from the values of its vectors
+proc corebench::combine {found values} {
+    set vectors [dict get $found vectors]
+    switch [dict get $found combine] {
+        sum {
+            set total 0.0
+            foreach value $values {
+                set total [expr {$total + $value}]
+            }
+            return [expr {$total * [dict get $found scale]}]
+        }
+        first {
+            return [expr {[lindex $vectors 0 1] * [lindex $values 0]}]
+        }
+        default {
+            return [lindex $values 0]
+        }
+    }
 }
 
 # the operating point at the strobe of a fresh trial
 proc corebench::window_point {drive} {
-    set expressions [corebench::op_expressions]
-    set values [corebench::probe $drive [dict values $expressions]]
+    set resolved [corebench::op_vectors]
+    set vectors [corebench::op_saves]
+    set values [dict create]
+    foreach vector $vectors value [corebench::probe $drive $vectors] {
+        dict set values $vector $value
+    }
     set result [dict create]
-    foreach name [dict keys $expressions] value $values {
-        dict set result $name $value
+    dict for {name found} $resolved {
+        dict set result $name [corebench::combine $found [lmap pair [dict get $found vectors] {dict get $values [lindex $pair 0]}]]
     }
     return $result
 }
@@ -496,8 +566,9 @@ proc corebench::settled {context code split} {
     set result [dict create]
     if {[catch {
         spicepipe::run $chan "op"
-        dict for {name expression} [corebench::op_expressions] {
-            dict set result $name [spicepipe::value $chan $expression]
+        dict for {name found} [corebench::op_vectors] {
+            set values [lmap pair [dict get $found vectors] {spicepipe::value $chan [lindex $pair 0]}]
+            dict set result $name [corebench::combine $found $values]
         }
     } message]} {
         spicepipe::stop $chan
@@ -510,7 +581,7 @@ proc corebench::settled {context code split} {
 # compare the strobe with the settled point: load current, output common mode, saturation margins
 proc corebench::op_rows {strobe settled} {
     foreach point [list $strobe $settled] {
-        foreach name [dict keys [corebench::op_expressions]] {
+        foreach name [dict keys [corebench::op_quantities]] {
             if {![dict exists $point $name] || ![string is double -strict [dict get $point $name]]
                     || [catch {expr {[dict get $point $name] + 0.0}}]} {
                 error "corebench: operating point value '$name' is missing or not a number"

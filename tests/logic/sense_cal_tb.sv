@@ -20,16 +20,16 @@ module sense_cal_tb;
   logic       done;
 
   sense_cal dut (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .q        (q),
-    .\force   (force_code),
-    .code     (code),
-    .trim     (trim),
-    .cal      (cal),
-    .cal_rel  (cal_rel),
-    .cal_fire (cal_fire),
-    .done     (done)
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .q          (q),
+    .trim_force (force_code),
+    .trim_code  (code),
+    .trim       (trim),
+    .cal        (cal),
+    .cal_rel    (cal_rel),
+    .cal_fire   (cal_fire),
+    .done       (done)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -349,6 +349,72 @@ module sense_cal_tb;
     force_code = 1'b0;
   endtask
 
+  // Apply and release the override out of reset
+  // The pin passes a two-flop synchroniser, so it acts on the second rising edge after it changes.
+  task automatic run_live_override();
+    int  fires;
+    int  releases;
+    real start;
+    real cycles;
+    $display("run override during a search");
+    use_votes = 1'b0;
+    threshold = 13;
+    decisions = 0;
+    fire_count = 0;
+    fall_count = 0;
+    unknown_count = 0;
+    done_rise = -1.0;
+    monitor = 1'b1;
+    reset_and_release();
+    repeat (8) @(posedge clk);
+    @(negedge clk);
+    #3;
+    code = 5'b00101;
+    force_code = 1'b1;
+    @(posedge clk);
+    #1;
+    check(done === 1'b0 && trim !== code,
+          $sformatf("override: acted before the synchroniser (done=%b trim=%b)", done, trim));
+    @(posedge clk);
+    #1;
+    check(done === 1'b1 && cal === 1'b0 && trim === code,
+          $sformatf("override: not in effect on the second edge (done=%b cal=%b trim=%b)", done, cal, trim));
+    @(negedge clk);
+    #1;
+    fires = fire_count;
+    releases = release_rises;
+    repeat (10) @(posedge clk);
+    #1;
+    check(cal_fire === 1'b0 && cal_rel === 1'b0 && fire_count == fires && release_rises == releases,
+          "override: the search went on firing");
+
+    $display("run release of the override");
+    @(negedge clk);
+    #3;
+    force_code = 1'b0;
+    @(posedge clk);
+    #1;
+    check(done === 1'b1 && trim === code,
+          $sformatf("release: acted before the synchroniser (done=%b trim=%b)", done, trim));
+    @(posedge clk);
+    #1;
+    check(done === 1'b0 && cal === 1'b1 && trim === 5'b10000,
+          $sformatf("release: no new search on the second edge (done=%b cal=%b trim=%b)", done, cal, trim));
+    start = $realtime - 1.0;
+    fire_count = 0;
+    done_rise = -1.0;
+    repeat (CYCLE_LIMIT) @(posedge clk);
+    #1;
+    monitor = 1'b0;
+    cycles = (done_rise + release_edge - start) / PERIOD;
+    check(done === 1'b1 && trim == threshold && fire_count == 15,
+          $sformatf("release: new search gave trim %0d with %0d pulses, threshold %0d", trim, fire_count, threshold));
+    check(cycles == DONE_CYCLE - 1,
+          $sformatf("release: done %0.3f cycles after the override fell away, expected %0d", cycles, DONE_CYCLE - 1));
+    check(unknown_count == 0, $sformatf("override: %0d samples with unknown outputs", unknown_count));
+    $display("  trim %0d, done %0.0f cycles after the override fell away", trim, cycles);
+  endtask
+
   // Reset during a search
   task automatic run_abort();
     $display("run reset during search");
@@ -383,6 +449,7 @@ module sense_cal_tb;
     run_votes(15'b011_100_110_001_101, "votes 011 100 110 001 101");
 
     run_force();
+    run_live_override();
     run_abort();
     run_threshold(22);
 

@@ -42,10 +42,11 @@ foreach bench {dac core_cal core_psr} {
     refuses "$bench refuses an odd option list" $script tt {--resolution_mv} {malformed options}
 }
 
-# hide the logic library by running a copy of the benches outside the project
+# hide the logic library by running a copy of the benches and circuits outside the project
 set copy [file join $scratch project]
 file mkdir $copy
 file copy [file join $harness::root benches] [file join $copy benches]
+file copy [file join $harness::root circuits] [file join $copy circuits]
 foreach bench {dac core_cal core_psr} {
     refuses "$bench refuses a missing logic library" [file join $copy benches $bench.tcl] tt {} {logic library .* is missing}
 }

@@ -10,7 +10,7 @@ Medlar-Sense is a self-calibrating SRAM read path for the embedded data memory o
                                                                                                |
  iref -> bias (constant-gm core, VOP replica, DAC unit and sink mirrors) -> VBN VBC VBP VBU VBS VOP
  sae, cal_fire -> sense_timer -> PRE_EN, PRE_EN_B, EN, LCLK --> sense_core = preamp + trimdac + latch -> q
- clk, rst_n, q, force, code -> sense_cal (SystemVerilog, run in ngspice by d_cosim) -> trim[4:0], cal, cal_rel, cal_fire, done
+ clk, rst_n, q, trim_force, trim_code -> sense_cal (SystemVerilog, run in ngspice by d_cosim) -> trim[4:0], cal, cal_rel, cal_fire, done
 ```
 
 ## The sense window
@@ -19,58 +19,30 @@ The preamplifier is biased only around each decision, and it reaches its operati
 
 The timer's delays are current-starved stages biased from the core, so they follow the core current. The trim step is 2 I_unit / gm_pair, where the pair is made of the constant-gm core's reference device at its current per width and the DAC unit is IREF/24, so the step holds as the ratio of the core and reference resistors.
 
-A read releases PRE_B, selects the column, raises SAE and pulses the wordline as EN rises, which is about 1.06 ns after SAE at tt. SAE must stay high for 5 ns, because at ss_cold the window closes about 4 ns after SAE, and the column must stay selected until SAE has fallen. During calibration one column stays selected with PRE_B high and every wordline off, so each decision sees a read's line capacitance.
+A read releases PRE_B, selects the column, raises SAE and pulses the wordline as EN rises, which is about 1.06 ns after SAE at tt. The strobe follows about 1.1 ns after EN at tt. SAE must stay high for 5 ns, because at ss_cold the window closes about 4 ns after SAE, and the column must stay selected until SAE has fallen. During calibration one column stays selected with PRE_B high and every wordline off, so each decision sees a read's line capacitance.
 
 ## Results
 
-Every figure below comes from one whole sign-off run on the schematic, the `make test` of `.ci/run` on a clean clone of commit 499a211 (2026-12-25), at the five corners of the specification with 20 mismatch samples for the offset rows and 5 for the supply and common-mode rows. No layout is drawn or extracted yet and the real-number model does not exist yet, so no figure comes from either. The typical column gives the tt run (the worst tt sample for a mismatch row) and the worst column the worst run over every corner and sample. That run ended with `SIGNOFF FAIL`, because three rows had samples that gave no value, as the status column says. The two benches concerned were changed after it (see below), and the window rows were then moved to a bench without mismatch.
+The table below is written by `make datasheet` from a whole sign-off run of both configurations. The sense core in it is the drawn layout, extracted by Magic, in every bench that instantiates it (the Source column says `extracted` where the run simulated it). Rows missed there stand in `signoff/pending` with their figures, and `doc/failures.rst` records the attempts made on each.
 
-| Row | Limit | Typical | Worst | Where | Status |
-|---|---|---|---|---|---|
-| Wordline rise to latched data (t_read) | at most 3.0 ns | 1.21 ns | 1.85 ns | ss_cold | met |
-| Residual offset after calibration (offset_residual) | at most 4 mV | 1.26 mV | 2.29 mV | sf_cold sample 10 | 99 of 100 samples met; ff_hot sample 1 gave no value, its trip search met decisions that were not monotonic |
-| Read errors on a checkerboard (read_errors) | 0 | 0 | 0 | every corner | met |
-| Bitline split at the strobe (read_split) | at most 60 mV | 52.4 mV | 54.1 mV | ss_cold | met |
-| Offset shift under 100 mVpp, 200 MHz supply ripple (supply_ripple) | at most 3 mV | 0.46 mV | 1.32 mV | sf_cold sample 1 | 20 of 25 samples met; 5 gave no value, the common-mode step missed its 150 mV by 2 mV |
-| Offset shift, bitline common mode 150 mV low (bitline_cm) | at most 3 mV | 0.12 mV | 0.62 mV | sf_cold sample 1 | as supply_ripple |
-| Calibration time (cal_time) | at most 40 cycles | 23 | 23 | every corner | met |
-| Largest trim step (trim_step) | at most 2.0 mV | 1.91 mV | 2.30 mV | fs_hot | missed at ff_hot, sf_cold and fs_hot |
-| Trim range, smaller direction (trim_range) | at least 25 mV | 29.3 mV | 28.8 mV | ss_cold | met |
-| Bias settled after the supply ramp (bias_startup) | at most 1 us | 0.61 us | 0.61 us | tt, 1 us ramp | met |
-| Checkerboard read at tt (read_typical) | 0 errors | 0 | | tt only | met |
-| Supply current at 100 M reads/s (supply_current) | at most 150 uA | 158.8 uA | | tt only | missed |
-| Model against schematic (model_offset) | at most 1.5 mV | | | | model not built |
-| Logic bench, reset test, stock flow (logic_bench, logic_reset, flow_*) | | | | | not built |
-| Residual after a temperature change (project row) | at most 4 mV | 3.68 mV | 6.34 mV | ss_cold sample 1 | missed at ss_cold, ff_hot, sf_cold and fs_hot |
-| Another column read after a write (project row) | 0 | 0 | 0 | every corner | met |
-| Full-length read pulse and the read after it (project row) | 0 | 0 | 0 | every corner | met |
-| Cells flipped without a write (project row) | 0 | 0 | 0 | every corner | met |
-| Load current at the strobe against settled (project row) | at most 20 % | see below | | | |
-| Output common mode at the strobe against settled (project row) | at most 30 mV | see below | | | |
-| Smallest saturation margin at the strobe (project row) | at least 50 mV | see below | | | |
-| Offset before trim (stretch, reported) | | 10.6 mV | 16.4 mV | fs_hot sample 13 | reported |
+<!-- results table, written by doc/results_table.py -->
+<!-- end of results table -->
 
-The three rows of the window's operating point were run without mismatch as core_op at each corner on commit 80f534f (`signoff sim signoff/read_path.toml core_op`): load current 6.1 %, 1.8 %, 5.9 %, 38.3 % and 13.7 %, output common mode 8.7, 1.6, 11.7, 28.2 and 29.4 mV, and smallest margin 140, 120, 71, 40 and 67 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot. sf_cold misses two of them, because VOP from the replica sits about 80 mV under the operating common mode there, and fs_hot meets the common-mode row with 0.6 mV to spare.
-
-After that run, the common-mode step of core_psr may be corrected five times instead of twice, and the window rows take their figures from core_op. Neither change has been through a whole sign-off run yet. core_psr rerun at ff_hot, sf_cold and fs_hot on commit 80f534f (`signoff sim signoff/read_path.toml core_psr --corner CORNER`) gave a value for each of the 15 samples, with ripple shifts of at most 1.32 mV and common-mode shifts of at most 0.62 mV.
-
-Each missed row, with its figure and reason, stands in `signoff/pending`, and `doc/failures.rst` records the attempts made on it.
+RESULTS_NOTES
 
 ### Supply current
 
-The column bench prints the supply current of each block group from a copy of the read path in which each group has its own supply, over the same 16 reads at 100 M reads/s (tt, the CI run above). The plan's budget for the same groups is beside it.
+SUPPLY_TABLE
 
-| Group | Measured, uA | Budget, uA |
-|---|---|---|
-| Wordline, control and logic drivers with their lines | 40.3 | 34 |
-| Column precharge and calsw | 15.2 | 4 |
-| Sense core (preamplifier, DAC, latch) | 44.6 | 33 |
-| Timer | 38.7 | 15 with the latch |
-| Bias | 20.1 | 11 |
-| Array, mux and write driver | 0.0 | |
-| Total | 158.8 | 97 |
+### Model and calibration over many offsets
 
-The sense core carries 13 uA of DAC units and sinks all the time, because switching them kicked VBU and VBS. The timer's output drivers and detector stages take most of its 38.7 uA, and the bias carries the VOP replica and a VBU branch that was widened for the start-up time.
+The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. MODEL_FIGURES
+
+`make model-mc` runs the calibration logic with the model over 1000 offset draws of 5 mV sigma (seed 1, step 1.888 mV). The residual had a mean of -0.027 mV, a sigma of 0.553 mV and a worst of -0.944 mV, which is half a step, with no draw beyond 2 mV and no code saturated. With 12 mV sigma, 16 draws saturate the code and 7 end beyond 4 mV, because they lie outside the trim range.
+
+### Logic
+
+The calibration logic passes its self-checking testbench around the model (147 checks, among them offsets over the whole range in both signs, offsets beyond the range, the vote patterns 100, 011, 001 and 110, the override and a reset in the middle of a search) and the Icarus reset test with no unknown output. The stock OpenROAD flow on sky130hd routes it at 50 MHz with no violation. LOGIC_FIGURES
 
 ## Sign-off
 
@@ -88,9 +60,17 @@ To run every test and the whole sign-off, as CI does:
 make test
 ```
 
-`make test` builds the calibration logic from source, runs the logic testbench, the tests of the bench code, and `signoff run` on each configuration in `signoff/`. It then prints `signoff/pending`.
+`make test` builds the calibration logic and the drawn sense core from source, runs the logic testbench and the tests of the bench code, and then `signoff run` on each configuration in `signoff/`: `read_path.toml` (every row of the specification and the project's own rows, kind models) and `sense_core.toml` (the drawn core's DRC, LVS, extraction and one decision row, kind analog). It then prints `signoff/pending`.
 
-Two longer records are make targets outside CI. `make dac-mismatch` runs the dac bench over five mismatch samples at tt and prints the largest step of each. It was not run for this release. `make crossings` runs the shortest benches at the fast and hot crossings with the low supply (see `doc/crossings.rst`).
+Longer records are make targets outside CI:
+
+| Target | What it does | Last result |
+|---|---|---|
+| `make dac-mismatch` | dac bench over five mismatch samples at tt | on the schematic (`--schematic`), before the core was drawn: steps between codes 15 and 16 of 1.68 to 2.03 mV against a mean step of 1.92 to 2.11 mV, and a largest step of 2.03 to 2.39 mV per sample; not yet run on the drawn core |
+| `make model-mc` | calibration with the model over 1000 offset draws | see "Model and calibration over many offsets" |
+| `make crossings` | the shortest benches at the fast and hot crossings with the low supply | see `doc/crossings.rst` |
+| `make flow` | the stock flow for the calibration logic alone | as the flow bench |
+| `make datasheet` | the results tables of this file and the datasheet, and the datasheet's plots, from the sign-off runs in `build/` | |
 
 ## Ports
 
@@ -106,31 +86,52 @@ Two longer records are make targets outside CI. `make dac-mismatch` runs the dac
 | Q | out | read data, held until the next decision |
 | VDD, VSS | supply | 1.8 V nominal |
 
-rst_n of the calibration logic must rise no earlier than 1 us after VDD reaches its value, so the bias has settled when the first decision is taken. During calibration, from reset release until done, keep one column selected with PRE_B high and every wordline off.
+The calibration logic (`rtl/sense_cal.sv`) has these ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 50 MHz clock |
+| rst_n | in | asynchronous reset, active low, released through a two-flop synchroniser |
+| q | in | latch decision |
+| trim_force, trim_code[4:0] | in | trim override; while trim_force is high the code is taken from trim_code and no search runs |
+| trim[4:0] | out | code in use, which is also the readback |
+| cal | out | high while the search runs |
+| cal_rel, cal_fire | out | data-line release and the half-cycle decision pulse |
+| done | out | code valid, found or forced |
+
+rst_n of the calibration logic must rise no earlier than 1 us after VDD reaches its value, so the bias has settled when the first decision is taken. During calibration, from reset release until done, keep one column selected with PRE_B high and every wordline off. The datasheet (`doc/datasheet.md`) gives the read cycle and the power-up sequence in full.
 
 ## Benches
 
-Each bench is run by `signoff` at each corner and sample, in its own folder, with one ngspice thread. The times are wall-clock times of one run in the CI run above, with eight runs sharing the eight cores.
+Each bench is run by `signoff` at each corner and sample, in its own folder, with one ngspice thread. Benches that instantiate the sense core simulate its extraction.
 
-| Bench | Form | Figures | Runs | Time per run |
-|---|---|---|---|---|
-| column | Tcl, whole read path from a VDD ramp, logic in d_cosim | t_read_ns, errors, split_mv, cal_cycles, idd_ua and its groups, and the project rows | 5 | wordline search 194 to 356 s, main run 735 to 777 s, and the supply breakdown 263 s at tt |
-| core_cal | Tcl, sense core with timer, bias, calsw and logic | offset_pre_mv, offset_res_mv, offset_res_cross_mv, cal_code beside nearest_code, the operating point at the strobe | 5 x 20 | mean 140 s, 78 to 245 s |
-| core_op | core_cal without mismatch | load_dev_pct, cm_dev_mv, sat_margin_mv against a DC operating point | 5 | not in that run |
-| core_psr | Tcl, as core_cal | ripple_shift_mv, cm_shift_mv | 5 x 5 | mean 282 s, 208 to 380 s, over the 20 that finished |
-| dac | Tcl, forced codes, trip point at all 32 codes | step_mv, range_mv | 5 | 347 to 394 s |
-| bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 | not timed in that run |
+| Bench | Form | Figures | Runs |
+|---|---|---|---|
+| column | Tcl, whole read path from a VDD ramp, logic in d_cosim | t_read_ns, errors, split_mv, cal_cycles, idd_ua and its groups, and the project rows | 5 |
+| core_cal | Tcl, sense core with timer, bias, calsw and logic | offset_pre_mv, offset_res_mv, offset_res_cross_mv, cal_code beside nearest_code, the operating point at the strobe | 5 x 20 |
+| core_op | core_cal without mismatch | load_dev_pct, cm_dev_mv, sat_margin_mv against a DC operating point | 5 |
+| core_psr | Tcl, as core_cal | ripple_shift_mv, cm_shift_mv | 5 x 5 |
+| dac | Tcl, forced codes, trip point at all 32 codes | step_mv, range_mv | 5 |
+| model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) |
+| bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 |
+| noise | ngspice deck, `.noise` at the window's DC point | preamp_gain, input_noise_uv (an estimate) | 5 |
+| logic | Tcl, Verilator testbench around the model and the Icarus reset test | failures, unknown_outputs | 1 |
+| flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 |
+| core_latch | ngspice deck, two drawn cores at +/-10 mV (sense_core configuration) | errors, split_min_mv | 3 |
 
-The sign-off's spec check took 3637 s of wall-clock time on eight cores in that run. The column bench takes 16 to 19 minutes a corner under that load, against an aim of 10, so CI stays above its aim of 30 minutes.
+BENCH_TIMES
 
 ## Repository
 
 | Folder | Content |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block, and `read_path.tcl`, which types out `read_path.spice` |
+| `layout/` | the Magic script that draws the sense core, and the script that renders its picture |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
-| `benches/` | the Tcl benches and the bias start-up deck |
+| `model/` | the real-number model of the read path, its testbench and the calibration run over many offsets |
+| `flow/` | the stock-flow script, configuration and constraints of the calibration logic |
+| `benches/` | the Tcl benches and the ngspice decks |
 | `benches/lib/` | the ngspice pipe driver, the trip-point searches, the core bench and the bench harness |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the logic and of the bench code, their inputs, and the planted faults |
-| `doc/` | the design review table, the design failures and the crossing runs |
+| `doc/` | the datasheet and its generators, the design review table, the design failures and the crossing runs |
