@@ -23,14 +23,11 @@ namespace eval corebench {
 }
 
 # sense cycle times for a given precharge release
-# A trial holds SAE for 7 ns, 2 ns longer than a read. Trials near balance
-# leave the drawn latch at sf_cold regenerating for up to about 2.5 ns after
-# the strobe, and a calibration decision has a whole 10 ns cal_fire pulse.
 proc corebench::timeline {release} {
     dict set timing release $release
     dict set timing sae [expr {$release + 0.6e-9}]
-    dict set timing sae_off [expr {$release + 7.6e-9}]
-    dict set timing stop [expr {$release + 8.6e-9}]
+    dict set timing sae_off [expr {$release + 5.6e-9}]
+    dict set timing stop [expr {$release + 6.6e-9}]
     return $timing
 }
 
