@@ -208,12 +208,27 @@ Drawn latch still resolving at the window's end (open)
 ------------------------------------------------------
 At sf_cold the drawn latch, with about 18 fF of wiring on each regenerative
 node, had not reached the rails when SAE fell in a trip-search trial close
-to balance (Q 0.62 V, QB 0.48 V), and the core bench stopped there. A trip
-search drives the latch at its metastable point on purpose, so the core bench
-now takes such a decision by the sign of Q - QB and reports it, and fails
-only when Q and QB stay within 0.1 V. Reads, with a 60 mV split, are not
-affected, but the regeneration time of the drawn latch is longer than the
-schematic's and is not yet sized for the wiring.
+to balance. Its input common mode there is only about 0.85 V, so the input
+pair discharges the latch nodes slowly, and the regeneration took about
+1.6 ns for a 0.3 mV input in a scratch deck of two drawn cores. The core
+bench now takes a decision that is still resolving by the sign of Q - QB and
+reports it, and fails only when Q and QB stay within 0.1 V. That was not
+enough at sf_cold (Q 0.52 V, QB 0.58 V), and holding SAE for 7 ns in the
+trials was. Reads, with a 60 mV split, are not affected, but the latch is not
+yet sized for the wiring of the drawn core.
+
+Drawn core in the read path (open)
+----------------------------------
+With the drawn core's layout key in the read path configuration, a whole
+sign-off run on a clean clone of commit 52bdb7f was stopped after 42
+minutes. By then a core_cal sample took 307 to 465 s against a mean of 140 s
+on the schematic (the extraction has 313 devices and about 700 coupling
+capacitors, and the trials were 7 ns long), which puts the whole run at
+about 160 minutes on eight cores, past the 120 minutes that CI allows. The
+column bench's main run also stopped at ss_cold and sf_cold with "Timestep
+too small" at 1.61 us. The read path is therefore judged on the schematic
+core, the drawn core in its own configuration, and the extracted figures
+gathered so far are in the README.
 
 Trim step on the drawn core
 ---------------------------
@@ -224,6 +239,17 @@ the output and DAC node capacitance and shrinks slowly as the strobe comes
 later (2.49, 2.40 and 2.32 mV for strobes 1.15, 1.30 and 1.50 ns after EN on
 an earlier extraction), so the strobe timing of the schematic leaves the
 drawn core short of its settled step. It stays open, see the attempts below.
+
+Window common mode at fs_hot after the timer was cut
+-----------------------------------------------------
+Cutting the timer's detectors for the supply current moved the strobe
+against the output's settling (EN to strobe 0.830 ns before and 0.815 ns
+after at ff_hot, in the scratch deck of the timer), and the output common
+mode at the strobe then lay 39.6 mV from its settled value at
+fs_hot against 30 mV (core_op in the CI run of commit 7ebf8e0, schematic).
+It was 29.4 mV before. Neither setting meets both rows, since the timer's
+current (supply_current) misses by 2 uA even with the cut. The row stands in
+``signoff/pending``.
 
 Trip decisions that are not monotonic (open)
 --------------------------------------------
@@ -254,6 +280,12 @@ A single narrow device with many fingers can fall into a different model bin
 than the single-finger reference unit it is meant to copy. In the bias, one
 nf=20 device carried 16 % more current than twenty separate W 0.5 units.
 Mirrors now use separate devices, or fingers of exactly the reference width.
+
+In the CI run of commit 7ebf8e0, after the timer was cut, ff_hot sample 1 gave
+a value, and ss_cold sample 20 stopped instead: its latch was still unresolved
+when SAE fell, in a trial near balance (Q 0.82 V, QB 0.75 V). Both cases lie
+within a fraction of a millivolt of the trip point, where the trial's outcome
+depends on how fast the latch leaves its metastable point.
 
 Attempts on rows not met
 ------------------------
@@ -385,5 +417,9 @@ named.
        the first redrawn extraction, scratch copies of the working tree). Not
        kept, because the read time at ss_cold would take the rest of its
        margin before the step reaches 2.0 mV.
+   * - window_common_mode
+     - Timer detectors cut for the supply current (the second supply_current
+       attempt).
+     - 39.6 mV at fs_hot, from 29.4 mV (CI run of commit 7ebf8e0, schematic).
 
 The rows still missed are listed in ``signoff/pending`` with their figures.

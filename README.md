@@ -23,26 +23,87 @@ A read releases PRE_B, selects the column, raises SAE and pulses the wordline as
 
 ## Results
 
-The table below is written by `make datasheet` from a whole sign-off run of both configurations. The sense core in it is the drawn layout, extracted by Magic, in every bench that instantiates it (the Source column says `extracted` where the run simulated it). Rows missed there stand in `signoff/pending` with their figures, and `doc/failures.rst` records the attempts made on each.
+The table below is written by `make datasheet` from a whole sign-off run of both configurations. The read path's rows come from the schematic of the sense core, and the sense core's own rows from its extracted layout, as the Source column says. Rows missed there stand in `signoff/pending` with their figures, and `doc/failures.rst` records the attempts made on each.
 
 <!-- results table, written by doc/results_table.py -->
+
+Figures of the CI run of commit 7ebf8e0 (.ci/run on a clean clone; read path on the schematic), with the sense core's configuration run from the same clone afterwards. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Wordline rise to latched data (t_read) | at most 3 ns | 1.251 | 2.027 | 0.9199 | 1.897 | 1.01 | schematic | met |
+| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV |  |  |  |  |  |  | no value |
+| Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 52.77 | 56.65 | 52.55 | 56.42 | 53.59 | schematic | met |
+| Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV | 0.5365 (sample 3) | 0.5745 (sample 4) | 0.759 (sample 3) | 1.6 (sample 4) | 1.07 (sample 4) | schematic | met |
+| Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV | 0.184 (sample 4) | 0.115 (sample 5) | 0.558 (sample 3) | 0.924 (sample 4) | 0.3465 (sample 4) | schematic | met |
+| Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | schematic | met |
+| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV | 1.924 | 1.916 | **2.279** | **2.297** | **2.396** | schematic | missed |
+| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV | 29.46 | 28.96 | 33.37 | 33.43 | 35.5 | schematic | met |
+| Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.6125 (ramp_us=1) | 0.5875 (ramp_us=1) | 0.3975 (ramp_us=1) | 0.4525 (ramp_us=1) | 0.4575 (ramp_us=1) | schematic | met |
+| Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | schematic | met |
+| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **152** |  |  |  |  | schematic | missed |
+| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.03691 |  |  |  |  | schematic | met |
+| Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 |  |  |  |  | configured | met |
+| Reset test in Icarus, outputs that are unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | configured | met |
+| Routing, DRC and antenna violations of the calibration logic after the stock flow (flow_violations) | at most 0 | 0 |  |  |  |  | configured | met |
+| Worst setup slack of the logic, slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 3.221 |  |  |  |  | configured | met |
+| Worst hold slack of the logic, slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.1595 |  |  |  |  | configured | met |
+| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported |  |  |  |  |  |  | no value |
+| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV |  |  |  |  |  |  | no value |
+| Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV | 0.5365 (sample 3) | 0.5745 (sample 4) | 0.759 (sample 3) | **1.6 (sample 4)** | **1.07 (sample 4)** | schematic | stretch, reported |
+| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV |  |  |  |  |  |  | no value |
+| Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 3.808 | 0.3618 | 8.279 | **36.44** | 18.24 | schematic | missed |
+| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 5.419 | 0.0008499 | 16.52 | 26.8 | **39.59** | schematic | missed |
+| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 141.4 | 113.7 | 67.04 | **21.5** | 57.21 | schematic | missed |
+| Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 18.44 | 23.57 | 16.63 |  |  | layout | met |
+| Wrong decisions of the two cores, 10 mV input either way, code 16 (decision) | at most 0 | 0 | 0 | 0 |  |  | layout | met |
+
 <!-- end of results table -->
 
-RESULTS_NOTES
+That run ended with `SIGNOFF FAIL` on the read path, because window_common_mode missed at fs_hot after the timer change and was not yet in `signoff/pending`, so CI stopped before the sense core's configuration, which was then run from the same clone and passed. The row is listed now, and every other failing item of that run was already listed. In that run, offset_residual, residual_after_temperature_change and the offset before trim have no table entry, because ss_cold sample 20 stopped with its latch still unresolved in a trial near balance. Over the other 99 samples the residual is at most 2.98 mV (ff_hot sample 9, 1.44 mV worst at tt), the residual after a temperature change at most 9.42 mV (ff_hot sample 9, over 4 mV in 15 samples), and the offset before trim at most 19.2 mV (fs_hot sample 9), read from the samples' own bench logs.
+
+### The drawn core
+
+The sense core is drawn by `layout/sense_core.tcl` from the PDK's device generators, mirror-symmetric about one axis, with the input pair common-centroid (ABBA over two rows), dummies at every row end and the latch on the output rows. Its own configuration (`signoff/sense_core.toml`) passes Magic's and KLayout's DRC with no error, matches its schematic in LVS, catches the planted missing via, and decides correctly for a 10 mV input either way on the extraction at tt, ss_cold and ff_hot. The extraction puts about 71 fF of wiring on each preamplifier output, equal within 0.7 fF, and up to 18 fF on a DAC node.
+
+The read path is not yet judged with the extracted core, because the extraction made the core benches about 2.8 times slower, which takes CI past its time limit, and the column bench stopped at ss_cold and sf_cold with "Timestep too small". These figures were taken on the extraction before it was set aside (schematic elsewhere, no mismatch unless a sample is named):
+
+| Figure | tt | Other corners | Run |
+|---|---|---|---|
+| Residual offset after calibration, 19 of 20 samples | 2.67 mV worst (sample 17) | | whole run of commit 52bdb7f, stopped after 42 minutes |
+| Residual after a temperature change, same samples | 11.48 mV worst (sample 1) | | same |
+| Trip-point step between codes 15 and 16 | 2.60 mV (1.85 mV in a DC analysis) | | `signoff sim signoff/read_path.toml core_op --corner tt` on the working tree before commit 42438ed |
+| Window rows: load current, common mode, saturation margin | 8.1 %, 10.1 mV, 145 mV | ff_hot 5.2 %, 8.2 mV, 86 mV; sf_cold 105 %, 85.5 mV, -115 mV | core_op at each corner, same working tree, sf_cold with 7 ns trials |
 
 ### Supply current
 
-SUPPLY_TABLE
+The column bench prints the supply current of each block group from a copy of the read path in which each group has its own supply, over the same 16 reads at 100 M reads/s (tt, the CI run of the results table, schematic). The plan's budget for the same groups is beside it.
+
+| Group | Measured, uA | Budget, uA |
+|---|---|---|
+| Wordline, control and logic drivers with their lines | 40.4 | 34 |
+| Column precharge and calsw | 15.2 | 4 |
+| Sense core (preamplifier, DAC, latch) | 44.6 | 33 |
+| Timer | 31.8 | 15 with the latch |
+| Bias | 20.2 | 11 |
+| Array, mux and write driver | 0.0 | |
+| Total | 152.0 | 97 |
+
+The timer's ramp detectors were cut this release, which took the timer from 38.7 uA to 31.8 uA. The sense core carries 13 uA of DAC units and sinks all the time, because switching them kicked VBU and VBS, and the bias carries the VOP replica at the pair's full unit current. A replica at half current would save 2.7 uA, but moved VOP by up to 38 mV at the hot corners in a DC analysis, so the row stays 2.0 uA over its limit.
 
 ### Model and calibration over many offsets
 
-The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. MODEL_FIGURES
+The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. At tt on the schematic the model bench took a step of 1.901 mV, an offset of -0.002 mV, 2.304 ns from SAE to the latch decision and 1.228 ns from EN to it, and the model's trip points agree with the transistors' within 0.037 mV over all 32 codes (model_offset, limit 1.5 mV). With the DAC fault planted the figure is 3.8 mV.
 
 `make model-mc` runs the calibration logic with the model over 1000 offset draws of 5 mV sigma (seed 1, step 1.888 mV). The residual had a mean of -0.027 mV, a sigma of 0.553 mV and a worst of -0.944 mV, which is half a step, with no draw beyond 2 mV and no code saturated. With 12 mV sigma, 16 draws saturate the code and 7 end beyond 4 mV, because they lie outside the trim range.
 
 ### Logic
 
-The calibration logic passes its self-checking testbench around the model (147 checks, among them offsets over the whole range in both signs, offsets beyond the range, the vote patterns 100, 011, 001 and 110, the override and a reset in the middle of a search) and the Icarus reset test with no unknown output. The stock OpenROAD flow on sky130hd routes it at 50 MHz with no violation. LOGIC_FIGURES
+The calibration logic passes its self-checking testbench around the model (147 checks, among them offsets over the whole range in both signs, offsets beyond the range, the vote patterns 100, 011, 001 and 110, the override and a reset in the middle of a search) and the Icarus reset test with no unknown output. The stock OpenROAD flow on sky130hd routes it at 50 MHz with no violation. The worst setup slack is 3.22 ns and the worst hold slack 0.16 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate.
 
 ## Sign-off
 
@@ -114,12 +175,12 @@ Each bench is run by `signoff` at each corner and sample, in its own folder, wit
 | dac | Tcl, forced codes, trip point at all 32 codes | step_mv, range_mv | 5 |
 | model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) |
 | bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 |
-| noise | ngspice deck, `.noise` at the window's DC point | preamp_gain, input_noise_uv (an estimate) | 5 |
+| noise | ngspice deck, `.noise` at the window's DC point | preamp_gain, input_noise_uv (an estimate) | by hand; signoff runs no bench that no row uses |
 | logic | Tcl, Verilator testbench around the model and the Icarus reset test | failures, unknown_outputs | 1 |
 | flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 |
 | core_latch | ngspice deck, two drawn cores at +/-10 mV (sense_core configuration) | errors, split_min_mv | 3 |
 
-BENCH_TIMES
+In the CI run of the results table a column corner took 15 to 17 minutes (wordline search about 4, main run 11 to 13, and the supply breakdown 5 more at tt), and the spec check 3713 s of wall-clock time on eight cores.
 
 ## Repository
 

@@ -59,7 +59,7 @@ The sense amplifier is a low-gain preamplifier followed by a StrongARM latch. Th
 
 A read releases PRE_B, selects one column, raises SAE and pulses one wordline. On SAE the sense timer raises PRE_EN, which turns the preamplifier's tail on while the data lines are still held. Half a phase later it turns the loads and auxiliary sources on and releases the data lines, and about 1.1 ns after SAE (tt) it raises EN, which opens the equalizer of the preamplifier outputs. Raise the wordline as EN rises, so the bitline split develops while the preamplifier is already at its operating point. The latch is strobed about 1.1 ns after EN at tt and the window closes once the latch has decided. Keep SAE high for 5 ns and the column selected until SAE has fallen. Q changes within the wordline-to-data time given in the results and holds until the next decision.
 
-The wordline pulse must leave a split of at least 60 mV at the strobe and no more than the cells can restore. The column bench finds the pulse width at each corner (about 12 ps at tt with 20 ps edges at the cells).
+The sense amplifier reads correctly with a bitline split of 60 mV or less at the strobe, after calibration. In the read-error test the column bench finds, at each corner, the wordline pulse that leaves about 55 mV (12 ps at tt with 20 ps edges at the cells) and reads the checkerboard with it, so a longer pulse gives you margin.
 
 ## Power-up and calibration
 
@@ -75,17 +75,70 @@ To override the trim, hold trim_force high and apply the code on trim_code. The 
 ## Results
 
 <!-- results table, written by doc/results_table.py -->
+
+Figures of the CI run of commit 7ebf8e0 (.ci/run on a clean clone; read path on the schematic), with the sense core's configuration run from the same clone afterwards. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Wordline rise to latched data (t_read) | at most 3 ns | 1.251 | 2.027 | 0.9199 | 1.897 | 1.01 | schematic | met |
+| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV |  |  |  |  |  |  | no value |
+| Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 52.77 | 56.65 | 52.55 | 56.42 | 53.59 | schematic | met |
+| Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV | 0.5365 (sample 3) | 0.5745 (sample 4) | 0.759 (sample 3) | 1.6 (sample 4) | 1.07 (sample 4) | schematic | met |
+| Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV | 0.184 (sample 4) | 0.115 (sample 5) | 0.558 (sample 3) | 0.924 (sample 4) | 0.3465 (sample 4) | schematic | met |
+| Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | schematic | met |
+| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV | 1.924 | 1.916 | **2.279** | **2.297** | **2.396** | schematic | missed |
+| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV | 29.46 | 28.96 | 33.37 | 33.43 | 35.5 | schematic | met |
+| Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.6125 (ramp_us=1) | 0.5875 (ramp_us=1) | 0.3975 (ramp_us=1) | 0.4525 (ramp_us=1) | 0.4575 (ramp_us=1) | schematic | met |
+| Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | schematic | met |
+| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **152** |  |  |  |  | schematic | missed |
+| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.03691 |  |  |  |  | schematic | met |
+| Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 |  |  |  |  | configured | met |
+| Reset test in Icarus, outputs that are unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | configured | met |
+| Routing, DRC and antenna violations of the calibration logic after the stock flow (flow_violations) | at most 0 | 0 |  |  |  |  | configured | met |
+| Worst setup slack of the logic, slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 3.221 |  |  |  |  | configured | met |
+| Worst hold slack of the logic, slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.1595 |  |  |  |  | configured | met |
+| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported |  |  |  |  |  |  | no value |
+| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV |  |  |  |  |  |  | no value |
+| Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV | 0.5365 (sample 3) | 0.5745 (sample 4) | 0.759 (sample 3) | **1.6 (sample 4)** | **1.07 (sample 4)** | schematic | stretch, reported |
+| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV |  |  |  |  |  |  | no value |
+| Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 3.808 | 0.3618 | 8.279 | **36.44** | 18.24 | schematic | missed |
+| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 5.419 | 0.0008499 | 16.52 | 26.8 | **39.59** | schematic | missed |
+| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 141.4 | 113.7 | 67.04 | **21.5** | 57.21 | schematic | missed |
+| Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 18.44 | 23.57 | 16.63 |  |  | layout | met |
+| Wrong decisions of the two cores, 10 mV input either way, code 16 (decision) | at most 0 | 0 | 0 | 0 |  |  | layout | met |
+
 <!-- end of results table -->
+
+The read path's rows come from the schematic of the sense core and the sense core's own rows (preamp_split, decision) from its extracted layout. The offset rows have no entry above because one of the 100 samples (ss_cold sample 20) stopped with its latch still unresolved in a trial near balance. Over the other 99 samples the residual offset after calibration is at most 2.98 mV (ff_hot sample 9), within the 4 mV limit, and the residual after a temperature change from the calibration temperature to the other extreme at most 9.42 mV. Recalibrate after a large temperature change. On the drawn core in the read path, measured before it was set aside, 19 samples at tt gave a residual of at most 2.67 mV.
+
+The rows that miss their limits are listed in the project's pending list with their reasons: the trim step at three corners (at most 2.40 mV against 2.0 mV), the supply current (152.0 uA against 150 uA), and three project rows on the preamplifier's operating point at the strobe at sf_cold and fs_hot.
 
 ## Supply current
 
-SUPPLY_TABLE
+The average supply current at 100 M reads/s is 152.0 uA at tt on the schematic (the CI run of the results table), against the specification's 150 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. By block group:
+
+| Group | uA |
+|---|---|
+| Wordline, control and logic drivers with their lines | 40.4 |
+| Column precharge and calsw | 15.2 |
+| Sense core (preamplifier, DAC, latch) | 44.6 |
+| Timer | 31.8 |
+| Bias | 20.2 |
+| Total | 152.0 |
+
+About 33 uA of it flows all the time (bias 20 uA and DAC units 13 uA), so the current at a lower read rate falls towards that level.
 
 ## Noise
 
-The noise bench takes the preamplifier at its DC operating point with the window held open at code 16 and runs `.noise` from 1 kHz to 20 GHz. It refers the integrated output noise to the input through the DC gain. NOISE_FIGURES This is an estimate, because ngspice has no periodic noise analysis: the preamplifier is biased only during the window and the latch samples it about 1.1 ns after EN, which passes less bandwidth than the full single pole, so the figure is pessimistic. It is small beside the 60 mV split of a read and the 4 mV residual offset, but it adds to the residual during calibration, where each of the three votes of a bit is a single decision.
+The noise bench takes the preamplifier at its DC operating point with the window held open at code 16 and runs `.noise` from 1 kHz to 20 GHz. It refers the integrated output noise to the input through the DC gain. At tt on the schematic it gives a DC gain of 5.0 and 298 uV rms at the input (`signoff sim signoff/read_path.toml noise --corner tt`, working tree before commit 42438ed). This is an estimate, because ngspice has no periodic noise analysis: the preamplifier is biased only during the window and the latch samples it about 1.1 ns after EN, which passes less bandwidth than the full single pole, so the figure is pessimistic. It is small beside the 60 mV split of a read and the 4 mV residual offset, but it adds to the residual during calibration, where each of the three votes of a bit is a single decision.
 
 ## Plots
+
+The first three plots are drawn by `doc/plots.py` (`make plots`) from the CI run of commit 7ebf8e0 on the schematic, and the layout picture by `layout/plot_layout.py` (`make png`) from the drawn core's GDS. The offset plot shows the magnitude of the input offset of each mismatch sample before trim and after calibration, and the read shows the second checkerboard read of the column bench at tt.
 
 ![Offset before and after calibration](offset_trim.png)
 
@@ -99,7 +152,7 @@ The noise bench takes the preamplifier at its DC operating point with the window
 
 Every figure in the results table comes from a simulation in ngspice with the PDK's models, at the five corners of the table and with the mismatch samples that the specification asks for. Note the following limits.
 
-- The sense core in the read path is its Magic extraction, with wiring capacitance only and no wire resistance. Every other block is a schematic with junction areas and estimated wire loads. No other block is drawn.
+- The read path's rows are judged on the schematic, with junction areas and estimated wire loads. The sense core is drawn, and its extraction (wiring capacitance only, no wire resistance) passes its own decision row at tt, ss_cold and ff_hot, but the read path has not yet been signed off with the extraction in place, because it made the core benches too slow for CI and the column bench did not converge at ss_cold and sf_cold. The figures taken on the extraction before it was set aside are in the README. No other block is drawn.
 - Mismatch is simulated on the sense core benches only (core_cal with 20 samples, core_psr with 5, at each corner). The column bench and the dac bench run without mismatch. The DAC's largest step over mismatch was run on the schematic only.
 - Noise is an estimate from `.noise`, as above. Transient simulations are noiseless, so a decision near balance is always repeatable in simulation, and the logic's majority vote is exercised with a model that gives disagreeing votes.
 - Antenna rules and metal density of the drawn core are not checked, and the core has no LEF view.
