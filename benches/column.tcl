@@ -506,14 +506,11 @@ bench::say "calibrated code $code after $cal_cycles cycles"
 
 # load current and pair margin at the last calibration strobe
 set t_strobe [measure t_last_strobe "when v(xdut.lclk)=$half rise=15 td=$t_release"]
-set load_id 0.0
 set index 0
-foreach pair [dict get $load_vectors vectors] {
-    set load_id [expr {$load_id + [measure load_id[incr index] "find [lindex $pair 0] at=$t_strobe"]}]
-}
-set load_ua [expr {1e6 * abs($load_id * [dict get $load_vectors scale])}]
-set pair_vds [expr {[lindex [dict get $pair_vds vectors] 0 1] * [measure pair_vds "find [lindex [dict get $pair_vds vectors] 0 0] at=$t_strobe"]}]
-set pair_vdsat [measure pair_vdsat "find [lindex [dict get $pair_vdsat vectors] 0 0] at=$t_strobe"]
+set load_ids [lmap pair [dict get $load_vectors vectors] {measure load_id[incr index] "find [lindex $pair 0] at=$t_strobe"}]
+set load_ua [expr {1e6 * abs([bench::combine $load_vectors $load_ids])}]
+set pair_vds [bench::combine $pair_vds [list [measure pair_vds "find [lindex [dict get $pair_vds vectors] 0 0] at=$t_strobe"]]]
+set pair_vdsat [bench::combine $pair_vdsat [list [measure pair_vdsat "find [lindex [dict get $pair_vdsat vectors] 0 0] at=$t_strobe"]]]
 
 # each read: decision, split at the strobe, wordline to data
 spicepipe::send $spice "let split = v(xdut.dl)-v(xdut.dlb)"
@@ -637,9 +634,7 @@ for {set c 0} {$c < 16} {incr c} {
     dict lappend groups rest xm$c
     for {set r 0} {$r < 16} {incr r} { dict lappend groups rest xc$c.x$r }
 }
-set handle [open [dict get $context netlist]]
-set netlist "[read $handle]\n$upper_text"
-close $handle
+set netlist "$cell_text\n$upper_text"
 if {[catch {bench::metered_netlist $netlist read_path VDD $groups} metered]} {
     bench::fail $metered
 }

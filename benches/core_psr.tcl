@@ -63,8 +63,8 @@ if {[catch {
     # probe the pair at the worst phase
     corebench::set_condition $release $worst_phase
     lassign [corebench::probe [dict get $drives $worst_phase] $pair_vectors] vds vdsat
-    set vds [corebench::combine $pair_vds [list $vds]]
-    set vdsat [corebench::combine $pair_vdsat [list $vdsat]]
+    set vds [bench::combine $pair_vds [list $vds]]
+    set vdsat [bench::combine $pair_vdsat [list $vdsat]]
 
     # lower the line common mode by a common drive step, corrected up to five times
     # The lines' response to a common step is not linear, so the first

@@ -497,8 +497,9 @@ proc bench::flat_device {schematic cell path} {
 }
 
 # vectors of one device parameter of a cell, schematic or extracted
-# Returns pairs of vector and sign, and the scale from their sum to the one
-# schematic device. The sign marks a finger whose drain and source are swapped. An extraction splits fingers and may swap drain and
+# Returns pairs of vector and sign, the scale from their sum to the one
+# schematic device, and how bench::combine joins them. The sign marks a finger
+# whose drain and source are swapped. An extraction splits fingers and may swap drain and
 # source, so its devices are found by model, gate and channel nodes.
 proc bench::device_vectors {netlist schematic cell prefix path parameter} {
     set cells [bench::subcircuits $netlist]
@@ -517,8 +518,9 @@ proc bench::device_vectors {netlist schematic cell prefix path parameter} {
             }
         }
     }
+    set combine [expr {$parameter eq "id" ? "sum" : ($parameter eq "vds" ? "first" : "raw")}]
     if {!$flat} {
-        return [dict create vectors [list [list "@m.$prefix.$path.m$model\[$parameter\]" 1]] scale 1.0]
+        return [dict create vectors [list [list "@m.$prefix.$path.m$model\[$parameter\]" 1]] scale 1.0 combine $combine]
     }
 
     lassign [string tolower [dict get $device nodes]] drain gate source
@@ -547,7 +549,31 @@ proc bench::device_vectors {netlist schematic cell prefix path parameter} {
     if {![llength $vectors]} {
         error "netlist: no extracted device of $cell matches $path ($model, gate $gate, channel $drain $source)"
     }
-    return [dict create vectors $vectors scale [expr {[dict get $device w] / $width}]]
+    return [dict create vectors $vectors scale [expr {[dict get $device w] / $width}] combine $combine]
+}
+
+# one device quantity from the values of its vectors, in their order
+# A current sums the fingers and scales the sum to one schematic device.
+# Other parameters take the first finger. ngspice gives a finger's id in its
+# direction of conduction whatever its terminal order, so only vds takes the
+# sign of a swapped finger.
+proc bench::combine {found values} {
+    set vectors [dict get $found vectors]
+    switch [dict get $found combine] {
+        sum {
+            set total 0.0
+            foreach value $values {
+                set total [expr {$total + $value}]
+            }
+            return [expr {$total * [dict get $found scale]}]
+        }
+        first {
+            return [expr {[lindex $vectors 0 1] * [lindex $values 0]}]
+        }
+        default {
+            return [lindex $values 0]
+        }
+    }
 }
 
 # the schematic text of the cells that a path runs through

@@ -18,7 +18,6 @@ namespace eval corebench {
     variable trial_count 0
     variable trial_limit 400
     variable forced {}
-    variable slow_decisions 0
     variable code_switch 0.6e-9
 }
 
@@ -324,8 +323,6 @@ proc corebench::trial {drive {fresh 0}} {
         error "corebench: latch unresolved at drive $drive (Q $q V, QB $qb V)"
     }
     if {abs($q - $qb) < $half} {
-        variable slow_decisions
-        incr slow_decisions
         bench::say "latch still resolving at the window's end at drive [format %.4g $drive] (Q [format %.3f $q] V, QB [format %.3f $qb] V), taken by its sign"
     }
     set result [dict create split [expr {$line_p - $line_n}] decision [expr {$q > $qb ? 1 : 0}] \
@@ -456,7 +453,6 @@ proc corebench::offset_pretrim {trip15 trip16} {
 
 # operating point quantities of the sense core: nodes, and device parameters by schematic path
 proc corebench::op_quantities {} {
-    set nfet sky130_fd_pr__nfet_01v8
     set quantities [dict create \
         load_p_ua {device xpre.xl2 id} load_n_ua {device xpre.xl1 id} \
         outp_v {node v(xcore.outp)} outn_v {node v(xcore.outn)} vbp_v {node v(vbp)} vbu_v {node v(vbu)} \
@@ -470,10 +466,6 @@ proc corebench::op_quantities {} {
 }
 
 # vectors of every quantity in the simulated netlist, found once a process
-# A current sums the fingers of an extracted device and scales the sum to one
-# schematic device. Other parameters take the first finger. ngspice gives a
-# finger's id in its direction of conduction whatever its terminal order, so
-# only vds takes the sign of a swapped finger.
 proc corebench::op_vectors {} {
     variable resolved
     if {[info exists resolved]} {
@@ -489,9 +481,7 @@ proc corebench::op_vectors {} {
             dict set resolved $name [dict create vectors [list [list [lindex $quantity 1] 1]] scale 1.0 combine first]
         } else {
             lassign $quantity kind path parameter
-            set found [bench::device_vectors $netlist $schematic sense_core xcore $path $parameter]
-            dict set found combine [expr {$parameter eq "id" ? "sum" : ($parameter eq "vds" ? "first" : "raw")}]
-            dict set resolved $name $found
+            dict set resolved $name [bench::device_vectors $netlist $schematic sense_core xcore $path $parameter]
         }
     }
     return $resolved
@@ -507,26 +497,6 @@ proc corebench::op_saves {} {
     return [lsort -unique $saves]
 }
 
-# one quantity from the values of its vectors
-proc corebench::combine {found values} {
-    set vectors [dict get $found vectors]
-    switch [dict get $found combine] {
-        sum {
-            set total 0.0
-            foreach value $values {
-                set total [expr {$total + $value}]
-            }
-            return [expr {$total * [dict get $found scale]}]
-        }
-        first {
-            return [expr {[lindex $vectors 0 1] * [lindex $values 0]}]
-        }
-        default {
-            return [lindex $values 0]
-        }
-    }
-}
-
 # the operating point at the strobe of a fresh trial
 proc corebench::window_point {drive} {
     set resolved [corebench::op_vectors]
@@ -537,7 +507,7 @@ proc corebench::window_point {drive} {
     }
     set result [dict create]
     dict for {name found} $resolved {
-        dict set result $name [corebench::combine $found [lmap pair [dict get $found vectors] {dict get $values [lindex $pair 0]}]]
+        dict set result $name [bench::combine $found [lmap pair [dict get $found vectors] {dict get $values [lindex $pair 0]}]]
     }
     return $result
 }
@@ -565,7 +535,7 @@ proc corebench::settled {context code split} {
         spicepipe::run $chan "op"
         dict for {name found} [corebench::op_vectors] {
             set values [lmap pair [dict get $found vectors] {spicepipe::value $chan [lindex $pair 0]}]
-            dict set result $name [corebench::combine $found $values]
+            dict set result $name [bench::combine $found $values]
         }
     } message]} {
         spicepipe::stop $chan

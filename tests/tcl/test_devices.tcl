@@ -49,6 +49,14 @@ set found [bench::device_vectors $extracted $schematic core xdut xa.xl1 id]
 harness::near "load fingers sum to one device" [dict get $found scale] 1.0 1e-12
 harness::raises "refuse a device the extraction lacks" {bench::device_vectors $extracted $schematic core xdut xa.xt id} {no extracted device}
 
+# join finger values: currents sum and scale, vds takes the first finger's sign
+set found [bench::device_vectors $extracted $schematic core xdut xa.xm1 id]
+harness::near "fingers sum to one segment" [bench::combine $found {1e-6 2e-6 3e-6 4e-6}] 5e-6 1e-18
+set found [bench::device_vectors $extracted $schematic core xdut xa.xm1 vds]
+harness::near "vds of a straight first finger" [bench::combine $found {0.4 -0.4 0.4 0.4}] 0.4 1e-12
+set found [bench::device_vectors $extracted $schematic core xdut xa.xm1 vdsat]
+harness::near "vdsat as given" [bench::combine $found {0.2 0.2 0.2 0.2}] 0.2 1e-12
+
 # parameters with suffixes, and garbled ones
 harness::near "width in micrometres" [bench::parameter {X0 a b c d m w=1.5 l=2} w] 1.5 1e-12
 harness::near "suffix u" [bench::parameter {X0 a b c d m w=2u} w] 2e-6 1e-18
