@@ -10,33 +10,11 @@ set started [clock milliseconds]
 corebench::start $context dac.cir "* Trim DAC transfer"
 corebench::set_condition [expr {[dict get $options release_ns] * 1e-9}]
 
-# scale the search to the coupling of the drive into the lines
-corebench::force_code 16
-set gain [corebench::gain]
-set resolution [expr {[dict get $options resolution_mv] * 1e-3 / $gain}]
-bench::say "drive gain [format %.3f $gain] V/V, drive resolution [format %.3g $resolution] V"
-
-# search every code, each from the one before
-# Going up in code moves the trip point down by about one step.
-set trips {}
-set drives {}
-set guess 0.1
-set width [expr {0.25e-3 / $gain}]
-set step [expr {-1.8e-3 / $gain}]
+# search every code
 if {[catch {
-    for {set code 0} {$code < 32} {incr code} {
-        corebench::force_code $code
-        set result [corebench::trip $guess [expr {$code == 0 ? 8 * $width : $width}] $resolution]
-        set drive [dict get $result drive]
-        set trip [expr {[dict get $result split] * 1e3}]
-        if {$code > 0} {
-            set step [expr {$drive - [lindex $drives end]}]
-        }
-        lappend trips $trip
-        lappend drives $drive
-        set guess [expr {$drive + $step}]
-        bench::say "code $code: trip [format %.3f $trip] mV after $corebench::trial_count transients"
-    }
+    set found [corebench::code_trips [dict get $options resolution_mv]]
+    set trips [dict get $found trips]
+    set drives [dict get $found drives]
 
     # probe the balance point at code 16
     corebench::force_code 16

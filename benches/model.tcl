@@ -167,30 +167,10 @@ corebench::start $context model.cir "* Model against the schematic" $saves
 corebench::set_condition [expr {[dict get $options release_ns] * 1e-9}]
 
 if {[catch {
-    # scale the search to the coupling of the drive into the lines
-    corebench::force_code 16
-    set gain [corebench::gain]
-    set resolution [expr {[dict get $options resolution_mv] * 1e-3 / $gain}]
-    bench::say "drive gain [format %.3f $gain] V/V, drive resolution [format %.3g $resolution] V"
-
-    # search every code, each from the one before
-    set trips {}
-    set drives {}
-    set guess 0.1
-    set width [expr {0.25e-3 / $gain}]
-    set step [expr {-1.8e-3 / $gain}]
-    for {set code 0} {$code < 32} {incr code} {
-        corebench::force_code $code
-        set result [corebench::trip $guess [expr {$code == 0 ? 8 * $width : $width}] $resolution]
-        set drive [dict get $result drive]
-        if {$code > 0} {
-            set step [expr {$drive - [lindex $drives end]}]
-        }
-        lappend trips [expr {[dict get $result split] * 1e3}]
-        lappend drives $drive
-        set guess [expr {$drive + $step}]
-        bench::say "code $code: trip [format %.3f [lindex $trips end]] mV after $corebench::trial_count transients"
-    }
+    # search every code
+    set found [corebench::code_trips [dict get $options resolution_mv]]
+    set trips [dict get $found trips]
+    set gain [dict get $found gain]
 
     # time a read's split at code 16
     corebench::force_code 16

@@ -422,6 +422,36 @@ proc corebench::calibrate {} {
     return [dict create code $code done $done cycles $cycles]
 }
 
+# trip points of all 32 forced codes, in mV, with their drives and the drive gain
+# Each code's search starts from the one before. Going up in code moves the
+# trip point down by about one step.
+proc corebench::code_trips {resolution_mv} {
+    variable trial_count
+    corebench::force_code 16
+    set gain [corebench::gain]
+    set resolution [expr {$resolution_mv * 1e-3 / $gain}]
+    bench::say "drive gain [format %.3f $gain] V/V, drive resolution [format %.3g $resolution] V"
+
+    set trips {}
+    set drives {}
+    set guess 0.1
+    set width [expr {0.25e-3 / $gain}]
+    set step [expr {-1.8e-3 / $gain}]
+    for {set code 0} {$code < 32} {incr code} {
+        corebench::force_code $code
+        set result [corebench::trip $guess [expr {$code == 0 ? 8 * $width : $width}] $resolution]
+        set drive [dict get $result drive]
+        if {$code > 0} {
+            set step [expr {$drive - [lindex $drives end]}]
+        }
+        lappend trips [expr {[dict get $result split] * 1e3}]
+        lappend drives $drive
+        set guess [expr {$drive + $step}]
+        bench::say "code $code: trip [format %.3f [lindex $trips end]] mV after $trial_count transients"
+    }
+    return [dict create trips $trips drives $drives gain $gain]
+}
+
 # step and range of a trip list indexed by code, in mV
 proc corebench::dac_figures {trips} {
     if {[llength $trips] != 32} {
