@@ -97,13 +97,13 @@ The timer's ramp detectors were cut this release, which took the timer from 38.7
 
 ### Model and calibration over many offsets
 
-The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. At tt on the schematic the model bench took a step of 1.901 mV, an offset of -0.002 mV, 2.304 ns from SAE to the latch decision and 1.228 ns from EN to it, and the model's trip points agree with the transistors' within 0.037 mV over all 32 codes (model_offset, limit 1.5 mV). With the DAC fault planted the figure is 3.8 mV.
+The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. In the CI run of commit 7ebf8e0, at tt on the schematic, the model bench took a step of 1.901 mV, an offset of -0.002 mV, 2.304 ns from SAE to the latch decision and 1.228 ns from EN to it, and the model's trip points agree with the transistors' within 0.037 mV over all 32 codes (model_offset, limit 1.5 mV). With the DAC fault planted the figure is 3.8 mV.
 
-`make model-mc` runs the calibration logic with the model over 1000 offset draws of 5 mV sigma (seed 1, step 1.888 mV). The residual had a mean of -0.027 mV, a sigma of 0.553 mV and a worst of -0.944 mV, which is half a step, with no draw beyond 2 mV and no code saturated. With 12 mV sigma, 16 draws saturate the code and 7 end beyond 4 mV, because they lie outside the trim range.
+`make model-mc` runs the calibration logic with the model over 1000 offset draws of 5 mV sigma (seed 1, step 1.888 mV). Run on the working tree just before commit 42438ed, the residual had a mean of -0.027 mV, a sigma of 0.553 mV and a worst of -0.944 mV, which is half a step, with no draw beyond 2 mV and no code saturated. With 12 mV sigma, 16 draws saturate the code and 7 end beyond 4 mV, because they lie outside the trim range.
 
 ### Logic
 
-The calibration logic passes its self-checking testbench around the model (147 checks, among them offsets over the whole range in both signs, offsets beyond the range, the vote patterns 100, 011, 001 and 110, the override and a reset in the middle of a search) and the Icarus reset test with no unknown output. The stock OpenROAD flow on sky130hd routes it at 50 MHz with no violation. The worst setup slack is 3.22 ns and the worst hold slack 0.16 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate.
+The calibration logic passes its self-checking testbench around the model (147 checks, among them offsets over the whole range in both signs, offsets beyond the range, the vote patterns 100, 011, 001 and 110, the override and a reset in the middle of a search) and the Icarus reset test with no unknown output. The stock OpenROAD flow on sky130hd routes it at 50 MHz with no violation. In the CI run of commit 7ebf8e0 the worst setup slack is 3.22 ns and the worst hold slack 0.16 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate.
 
 ## Sign-off
 
@@ -127,7 +127,7 @@ Longer records are make targets outside CI:
 
 | Target | What it does | Last result |
 |---|---|---|
-| `make dac-mismatch` | dac bench over five mismatch samples at tt | on the schematic (`--schematic`), before the core was drawn: steps between codes 15 and 16 of 1.68 to 2.03 mV against a mean step of 1.92 to 2.11 mV, and a largest step of 2.03 to 2.39 mV per sample; not yet run on the drawn core |
+| `make dac-mismatch` | dac bench over five mismatch samples at tt | on the schematic (`--schematic`), working tree after commit e821560 with the cut timer: steps between codes 15 and 16 of 1.68 to 2.03 mV against a mean step of 1.92 to 2.11 mV, and a largest step of 2.03 to 2.39 mV per sample; not yet run on the drawn core |
 | `make model-mc` | calibration with the model over 1000 offset draws | see "Model and calibration over many offsets" |
 | `make crossings` | the shortest benches at the fast and hot crossings with the low supply | see `doc/crossings.rst` |
 | `make flow` | the stock flow for the calibration logic alone | as the flow bench |
