@@ -34,6 +34,13 @@ if {[dict get $options breakdown] ni {all tt none}} {
 cd [dict get $context dir]
 bench::spiceinit $context
 
+# A 100 GOhm shunt on every node, 18 pA at most. With the drawn sense core the
+# main run stopped at ss_cold with "Timestep too small" at 1.61 us, as
+# precharge returned after a write. With the shunt the same deck ran to
+# 1.625 us in 4.4 minutes, where the run without it took more than 17. Every
+# deck of this bench carries it alike.
+set shunt "rshunt=1e11"
+
 # include the levels above the listed cells, which signoff leaves out so a drawn cell's extraction shows through
 set upper_files [lmap cell {column read_path} {file join $bench::root circuits $cell.spice}]
 set upper_includes [lmap file $upper_files {string cat ".include " $file}]
@@ -194,7 +201,7 @@ proc pulse_values {start end period} {
 }
 
 proc width_deck {} {
-    global vdd context width_spacing width_trials
+    global vdd context width_spacing width_trials shunt
     set times [read_times [width_read 0] 0]
     set body [list [dut_text 1.2] "Vdd vdd 0 {vdd}"]
     foreach {signal from to} {pre_b pre_b precharge sel0 sel release sae sae sae_fall} {
@@ -216,7 +223,7 @@ proc width_deck {} {
     # Limit the truncation error as in the main run, where ngspice lowers trtol
     # to 1 for the XSPICE instances. With the default of 7 this deck put the
     # strobe 0.2 ns early and the split 8 mV high.
-    lappend body ".save v(xdut.dl) v(xdut.dlb) v(xdut.en) v(xdut.lclk) v(sae) v(q)" ".option klu trtol=1"
+    lappend body ".save v(xdut.dl) v(xdut.dlb) v(xdut.en) v(xdut.lclk) v(sae) v(q)" ".option klu trtol=1 $shunt"
     global upper_includes
     return [bench::deck $context width.sp "Column bench, window timing and wordline width" [join [concat $upper_includes $body] \n]]
 }
@@ -453,7 +460,7 @@ set pair_vds [bench::device_vectors $cell_text $schematic sense_core xdut.xsc xp
 set pair_vdsat [bench::device_vectors $cell_text $schematic sense_core xdut.xsc xpre.xmp1 vdsat]
 foreach pair [dict get $load_vectors vectors] { lappend saves [lindex $pair 0] }
 lappend saves [lindex [dict get $pair_vds vectors] 0 0] [lindex [dict get $pair_vdsat vectors] 0 0]
-lappend body ".save [join $saves { }]" ".option klu"
+lappend body ".save [join $saves { }]" ".option klu $shunt"
 set deck [bench::deck $context main.sp "Column bench, read path from power-up" [join [concat $upper_includes $body] \n]]
 
 bench::say "main run, $rows rows, [format %.0f $stop] ns"
@@ -668,7 +675,7 @@ foreach b {4 3 2 1 0} {
 lappend body "Vcal cal 0 0" "Vcal_rel cal_rel 0 0" "Vfire cal_fire 0 0" [cell_ics 1 $rows]
 
 # trtol as in the main run, see the width deck
-lappend body ".save i(vdd) [join [lmap group [dict keys $groups] {string cat i(vmeter_$group)}] { }]" ".option klu trtol=1"
+lappend body ".save i(vdd) [join [lmap group [dict keys $groups] {string cat i(vmeter_$group)}] { }]" ".option klu trtol=1 $shunt"
 set deck [bench::deck $context breakdown.sp "Column bench, supply current by block group" [join [concat $upper_includes $body] \n]]
 
 bench::say "supply breakdown run, [format %.0f $window_stop] ns"

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] lib corebench.tcl]
 
 set context [bench::context core_cal]
-set options [bench::options $argv {release_ns 2 resolution_mv 0.05}]
+set options [bench::options $argv {release_ns 5 resolution_mv 0.1}]
 set started [clock milliseconds]
 set temperature [dict get $context temp]
 # a mismatch sample, from the models' own switch in the run's header
@@ -23,6 +23,16 @@ proc figure_name {temperature} {
     return "residual_[string map {- m} [format %g $temperature]]_mv"
 }
 
+# the trip point of one code at the run temperature, each code searched once
+proc code_trip {code guess width} {
+    global found resolution
+    if {![dict exists $found $code]} {
+        corebench::force_code $code
+        dict set found $code [corebench::trip $guess $width $resolution]
+    }
+    return [dict get $found $code]
+}
+
 corebench::start $context core_cal.cir "* Sense core calibration"
 if {[catch {
     # calibrate once from the supply ramp
@@ -37,53 +47,29 @@ if {[catch {
     set resolution [expr {[dict get $options resolution_mv] * 1e-3 / $gain}]
     set width [expr {0.5e-3 / $gain}]
 
-    # find the offset before trim from the two middle codes
-    set middle [corebench::trip 0.0 [expr {8 * $width}] $resolution]
-    corebench::force_code 15
-    set below [corebench::trip [expr {[dict get $middle drive] + 1.8e-3 / $gain}] $width $resolution]
-    set trip16 [expr {[dict get $middle split] * 1e3}]
-    set trip15 [expr {[dict get $below split] * 1e3}]
-    set pretrim [corebench::offset_pretrim $trip15 $trip16]
-    bench::say "trip [format %.3f $trip15] mV at code 15, [format %.3f $trip16] mV at code 16"
+    # every search at the run temperature first, each code searched once
+    set step [expr {1.8e-3 / $gain}]
+    set found {}
 
-    # measure the residual at the calibrated code, here and at the other extremes
-    corebench::force_code $code
+    # the residual at the calibrated code, and the reference current there
     set residuals {}
     set reference {}
-    foreach point [concat [list $temperature] $others] {
-        if {$point != $temperature} {
-            corebench::set_temperature $point
-        }
-        set result [corebench::trip 0.0 [expr {4 * $width}] $resolution]
-        if {$point == $temperature} {
-            set residual_drive [dict get $result drive]
-        }
-        lassign [corebench::probe [dict get $result drive] {i(vreference_meter)}] current
-        set residual [expr {[dict get $result split] * 1e3}]
-        dict set residuals $point $residual
-        dict set reference $point $current
-        bench::say "residual [format %.3f $residual] mV at $point C, reference current [format %.3f [expr {abs($current) * 1e6}]] uA, $corebench::trial_count transients"
-    }
+    set result [code_trip $code 0.0 [expr {4 * $width}]]
+    set residual_drive [dict get $result drive]
+    set current [corebench::last_value i(vreference_meter)]
+    dict set residuals $temperature [expr {[dict get $result split] * 1e3}]
+    dict set reference $temperature $current
+    bench::say "residual [format %.3f [dict get $residuals $temperature]] mV at $temperature C, reference current [format %.3f [expr {abs($current) * 1e6}]] uA, $corebench::trial_count transients"
 
-    # check the devices followed the temperature
-    # The reference resistor drifts by about 8% over 165 K, so less than 1% means the change did not reach the devices.
-    set base [dict get $reference $temperature]
-    foreach point $others {
-        set drift [expr {abs([dict get $reference $point] / $base - 1)}]
-        if {$drift < 0.01} {
-            error "the reference current moved by [format %.2g [expr {$drift * 100}]]% from $temperature C to $point C"
-        }
-    }
-    # codes on either side of the calibrated one, back at the run temperature
-    corebench::set_temperature $temperature
+    # codes on either side of the calibrated one
+    # Going up in code moves the trip point down by about one step.
     set nearest $code
     set nearest_trip [dict get $residuals $temperature]
     foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
         if {$neighbour < 0 || $neighbour > 31} {
             continue
         }
-        corebench::force_code $neighbour
-        set result [corebench::trip [expr {$residual_drive + ($neighbour - $code) * -1.8e-3 / $gain}] [expr {2 * $width}] $resolution]
+        set result [code_trip $neighbour [expr {$residual_drive - ($neighbour - $code) * $step}] [expr {2 * $width}]]
         set trip [expr {[dict get $result split] * 1e3}]
         bench::say "trip [format %.3f $trip] mV at code $neighbour"
         if {abs($trip) < abs($nearest_trip)} {
@@ -91,6 +77,14 @@ if {[catch {
             set nearest_trip $trip
         }
     }
+
+    # the offset before trim from the two middle codes
+    set middle [code_trip 16 [expr {$residual_drive + ($code - 16) * $step}] [expr {2 * $width}]]
+    set below [code_trip 15 [expr {[dict get $middle drive] + $step}] $width]
+    set trip16 [expr {[dict get $middle split] * 1e3}]
+    set trip15 [expr {[dict get $below split] * 1e3}]
+    set pretrim [corebench::offset_pretrim $trip15 $trip16]
+    bench::say "trip [format %.3f $trip15] mV at code 15, [format %.3f $trip16] mV at code 16, $corebench::trial_count transients"
 
     # operating point at the strobe of a trial at balance, against the settled one
     corebench::force_code $code
@@ -111,6 +105,26 @@ if {[catch {
             append text ", [format %.4g [dict get $settled $name]] settled"
         }
         bench::say $text
+    }
+
+    # the residual with the same code at the other temperature extremes
+    foreach point $others {
+        corebench::set_temperature $point
+        set result [corebench::trip $residual_drive [expr {4 * $width}] $resolution]
+        set current [corebench::last_value i(vreference_meter)]
+        dict set residuals $point [expr {[dict get $result split] * 1e3}]
+        dict set reference $point $current
+        bench::say "residual [format %.3f [dict get $residuals $point]] mV at $point C, reference current [format %.3f [expr {abs($current) * 1e6}]] uA, $corebench::trial_count transients"
+    }
+
+    # check the devices followed the temperature
+    # The reference resistor drifts by about 8% over 165 K, so less than 1% means the change did not reach the devices.
+    set base [dict get $reference $temperature]
+    foreach point $others {
+        set drift [expr {abs([dict get $reference $point] / $base - 1)}]
+        if {$drift < 0.01} {
+            error "the reference current moved by [format %.2g [expr {$drift * 100}]]% from $temperature C to $point C"
+        }
     }
 
     set worst [dict get $residuals $temperature]

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] lib corebench.tcl]
 
 set context [bench::context core_psr]
-set options [bench::options $argv {release_ns 20 resolution_mv 0.05 common_mv -150}]
+set options [bench::options $argv {release_ns 20 resolution_mv 0.1 common_mv -150}]
 set started [clock milliseconds]
 set release [expr {[dict get $options release_ns] * 1e-9}]
 set target [expr {[dict get $options common_mv] * 1e-3}]

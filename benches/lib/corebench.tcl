@@ -17,16 +17,24 @@ namespace eval corebench {
     variable trials {}
     variable trial_count 0
     variable trial_limit 400
+    variable last_condition {}
+    # The strobe follows the bias current, which mismatch moves by up to about
+    # 40% at ss_cold. The latch gets at least this long before the request falls.
+    variable latch_time 2.5e-9
+    variable window_extra 0.0
     variable forced {}
     variable code_switch 0.6e-9
 }
 
 # sense cycle times for a given precharge release
+# The request stays high 5 ns, or longer once a trial has shown a strobe that
+# leaves the latch less than latch_time before the request falls.
 proc corebench::timeline {release} {
+    variable window_extra
     dict set timing release $release
     dict set timing sae [expr {$release + 0.6e-9}]
-    dict set timing sae_off [expr {$release + 5.6e-9}]
-    dict set timing stop [expr {$release + 6.6e-9}]
+    dict set timing sae_off [expr {$release + 5.6e-9 + $window_extra}]
+    dict set timing stop [expr {$release + 6.6e-9 + $window_extra}]
     return $timing
 }
 
@@ -154,7 +162,11 @@ proc corebench::pwl {points} {
 # outputs can stay at 0. The code inputs are therefore stepped 0, 31 and then
 # the code, which makes every trim output follow the same sequence in every
 # trial. The DAC keeps some charge from its code history, so that history
-# must not depend on the trial before.
+# must not depend on the trial before. The drawn DAC's switch nodes take about
+# 4 ns to settle from these steps (with a release at 2 ns, what one code
+# changed on the outputs before EN still fell from 6.9 to 3.0 mV over the last
+# ns, against 2.1 mV settled), so the benches release precharge 5 ns into a
+# trial, as a read finds a code that has stood still since calibration.
 proc corebench::force_code {code} {
     variable context
     variable forced
@@ -239,7 +251,10 @@ proc corebench::falling_edges {ripple_phase from to} {
 }
 
 # run one transient and check its temperature and end time
-proc corebench::transient {stop {max_step 20e-12}} {
+# The truncation error sets the step through the window's fast edges. The
+# 50 ps limit acts on the settled parts before release and after the
+# decision, and took 40% of the points out of a trial against 20 ps.
+proc corebench::transient {stop {max_step 50e-12}} {
     variable chan
     variable condition
     variable trial_count
@@ -265,6 +280,20 @@ proc corebench::transient {stop {max_step 20e-12}} {
     if {$last < $stop * 0.999} {
         error "corebench: transient stopped at $last s of $stop s"
     }
+    variable last_condition $condition
+}
+
+# a value at the release from the last transient, which must have run under
+# the present condition (for quantities that do not depend on the drive)
+proc corebench::last_value {expression} {
+    variable chan
+    variable condition
+    variable last_condition
+    variable timing
+    if {$last_condition ne $condition} {
+        error "corebench: no transient has run under the present condition"
+    }
+    return [spicepipe::measure $chan last "FIND $expression AT=[dict get $timing release]"]
 }
 
 # one forced trial at a differential drive step, returning split and decision
@@ -288,6 +317,17 @@ proc corebench::trial {drive {fresh 0}} {
     set half [expr {[dict get $context vdd] / 2.0}]
     set sae [dict get $timing sae]
     set strobe [spicepipe::measure $chan strobe "WHEN v(lclk)=$half RISE=1 FROM=$sae"]
+
+    # give a late strobe a longer request, for this trial and all later ones
+    variable latch_time
+    variable window_extra
+    set late [expr {$strobe + $latch_time - [dict get $timing sae_off]}]
+    if {$late > 0} {
+        set window_extra [expr {$window_extra + ceil($late / 1e-9) * 1e-9}]
+        bench::say "strobe [format %.2f [expr {($strobe - [dict get $timing sae]) * 1e9}]] ns after the request, which now stays high [format %.1f [expr {5 + $window_extra * 1e9}]] ns"
+        corebench::set_condition [dict get $condition release] [dict get $condition phase] [dict get $condition common]
+        return [corebench::trial $drive 1]
+    }
 
     # the latch samples the preamplifier as LCLK starts to rise, before its kickback
     set onset [spicepipe::measure $chan onset "WHEN v(lclk)=[expr {0.1 * [dict get $context vdd]}] RISE=1 FROM=$sae"]
