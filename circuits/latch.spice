@@ -7,16 +7,20 @@ XMT T CLK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.5
 * input pair, about 4 mV sigma
 * The preamplifier's gain at the strobe moves by about a third between -40 C and
 * 125 C, and the latch's offset divided by it is the part that calibration
-* cannot follow, so the pair is large.
-XMI1 X1 INP T VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMI2 X2 INN T VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cannot follow, so the pair is large. Low threshold, because at sf_cold the
+* preamplifier's outputs sit near 0.8 V, where a plain pair took 1 ns to pull
+* X1 and X2 down on the drawn core.
+XMI1 X1 INP T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI2 X2 INN T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regenerative pair
 * Short channels, because the dac bench's trip searches come within 0.05 mV
 * of balance and a long regenerative pair left the latch unresolved at
-* ss_cold when LCLK fell.
-XMN1 LA LB X1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2 LB LA X2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ss_cold when LCLK fell. Low-threshold n devices, because LA and LB meet near
+* 0.8 V at sf_cold, where plain ones regenerated over 2.5 ns on the drawn core
+* (1.1 ns with these and the low-threshold input pair).
+XMN1 LA LB X1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2 LB LA X2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1 LA LB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2 LB LA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

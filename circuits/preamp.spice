@@ -76,7 +76,14 @@ XLON LOADS_ON PRE_EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 XLOP LOADS_ON PRE_EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * equalize the outputs until EN
-XEQ OUTP EN OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Before EN the DAC's differential current flows through this switch, and the
+* drop across it is a head start that the input does not get, since the lines
+* move only as the window opens. W 1 made the step at the strobe 2.35 mV on the
+* drawn core against 1.85 mV in a DC analysis; W 4 cuts the head start by
+* about 3.5 and gives 1.95 mV. Two halves in opposite directions load both
+* outputs alike.
+XEQ1 OUTP EN OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEQ2 OUTN EN OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cancel the charge that the tail and auxiliary sources put on their bias nets
 * The tail drain rising at turn-on lifts VBN by about 9 fC and the auxiliary

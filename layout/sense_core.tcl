@@ -124,6 +124,7 @@ proc ended {segs rail} {
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 
 # Rows
 
@@ -225,7 +226,7 @@ lappend segs [seg $pfet 2 0.15 {XPRE_LP VDD} {PRE_EN_B}]
 lappend segs [single $pfet 4 0.15 OUTP PRE_EN_B XPRE_AP]
 lappend segs [seg $pfet_lvt 0.84 0.35 {OUTP VOP} {XPRE_LOADS_ON}]
 lappend segs [single $pfet 0.84 0.15 XPRE_LOADS_ON PRE_EN_B VDD]
-set segs [mirrored_row $segs VDD [list [single $pfet_lvt 1 0.35 OUTP EN OUTN]] [list [expr {[llength $segs] - 1}]]]
+set segs [mirrored_row $segs VDD [list [single $pfet_lvt 2 0.35 OUTP EN OUTN] [single $pfet_lvt 2 0.35 OUTN EN OUTP]] [list [expr {[llength $segs] - 1}]]]
 set row_spec(loads) [list p [ended $segs VDD] 1.0]
 
 # Auxiliary sources, AP on the right and AN mirrored on the left
@@ -263,9 +264,10 @@ lappend segs [dummy $pfet 0.84 0.15 VDD]
 set row_spec(latch_p) [list p [reversed $segs]]
 
 # Latch input pair, regenerative pair, buffers, SR stage and tail, mirrored
+# The low-threshold and plain devices alternate here, so the segments stand further apart.
 set segs [list [dummy $nfet 0.42 0.15 VSS]]
-lappend segs [single $nfet 4 0.5 XLAT_X1 OUTP XLAT_T]
-lappend segs [single $nfet 1 0.15 XLAT_LA XLAT_LB XLAT_X1]
+lappend segs [single $nfet_lvt 4 0.5 XLAT_X1 OUTP XLAT_T]
+lappend segs [single $nfet_lvt 1 0.15 XLAT_LA XLAT_LB XLAT_X1]
 lappend segs [single $nfet 0.42 0.15 XLAT_SA XLAT_LA VSS]
 lappend segs [single $nfet 0.42 0.15 Q XLAT_SB VSS]
 lappend segs [single $nfet 0.42 0.15 Q QB VSS]
@@ -274,10 +276,10 @@ lappend segs [single $nfet 4 0.15 VSS LCLK XLAT_T]
 lappend segs [single $nfet 0.42 0.15 VSS Q QB]
 lappend segs [single $nfet 0.42 0.15 VSS XLAT_SA QB]
 lappend segs [single $nfet 0.42 0.15 VSS XLAT_LB XLAT_SB]
-lappend segs [single $nfet 1 0.15 XLAT_X2 XLAT_LA XLAT_LB]
-lappend segs [single $nfet 4 0.5 XLAT_T OUTN XLAT_X2]
+lappend segs [single $nfet_lvt 1 0.15 XLAT_X2 XLAT_LA XLAT_LB]
+lappend segs [single $nfet_lvt 4 0.5 XLAT_T OUTN XLAT_X2]
 lappend segs [dummy $nfet 0.42 0.15 VSS]
-set row_spec(latch_n) [list n [reversed $segs]]
+set row_spec(latch_n) [list n [reversed $segs] 1.0]
 
 # Tail switch, load-on inverter and bit inverters
 set segs [list [dummy $nfet 0.42 0.15 VSS]]
