@@ -204,41 +204,116 @@ keep the wide spacing of the twin nets. The coupling is gone, and core_op on
 the extraction gives 8.1 %, 10.1 mV and 145 mV at tt and 5.2 %, 8.2 mV and
 86 mV at ff_hot for the three window rows.
 
-Drawn latch still resolving at the window's end (open)
-------------------------------------------------------
+Drawn latch still resolving at the window's end
+-----------------------------------------------
 At sf_cold the drawn latch, with about 18 fF of wiring on each regenerative
-node, had not reached the rails when SAE fell in a trip-search trial close
-to balance. Its input common mode there is only about 0.85 V, so the input
-pair discharges the latch nodes slowly, and the regeneration took about
-1.6 ns for a 0.3 mV input in a scratch deck of two drawn cores. The core
-bench now takes a decision that is still resolving by the sign of Q - QB and
-reports it, and fails only when Q and QB stay within 0.1 V. That was not
-enough at sf_cold (Q 0.52 V, QB 0.58 V), and holding SAE for 7 ns in the
-trials was. Reads, with a 60 mV split, are not affected, but the latch is not
-yet sized for the wiring of the drawn core.
+node, had not reached the rails when SAE fell in a trip-search trial. Its
+input common mode there is only about 0.8 V, so the input pair discharged X1
+and X2 over about 1 ns, and LA and LB then met near 0.8 V, where the plain
+regenerative n devices are barely on. In a scratch deck of one such trial on
+the extraction (code 15, 4.5 mV at the lines), LA and LB were 0.1 V apart
+2 ns after LCLK, and SAE fell before they reached the rails, which left Q and
+QB at 0.52 V. Low-threshold n devices in the regenerative pair alone decided
+1.9 ns after LCLK, and with a low-threshold input pair as well 1.1 ns. Both
+pairs are now low-threshold devices, and the same trial decides (core_op at
+sf_cold on the extraction, commit d009b83).
 
-Drawn core in the read path (open)
+Slow rising Q on the drawn core
+-------------------------------
+In the first whole sign-off run with the extraction in the read path (a clean
+clone of commit d009b83, stopped once the column bench had run), every read
+that should give 1 gave 0 at tt, ss_cold, sf_cold and fs_hot. The column bench
+reads Q 0.8 ns after LCLK, and Q was then still rising through 0.5 to 0.74
+V: the StrongARM had decided within 0.3 ns, but SA and SB carry about 13 fF of
+wiring, QB had to fall through a minimum n device before the series p devices
+could lift Q, and Q carries the bench's 5 fF. With the buffers on LA and LB
+and the whole SR stage at twice their widths, Q crossed half the supply
+0.65 ns after LCLK instead of 0.8 (a scratch copy of the tt width deck, with
+the extraction edited to those sizes).
+
+Late strobe cut short by the request
+------------------------------------
+In the CI run of commit 7ebf8e0, ss_cold sample 20 of core_cal gave no value
+because its latch was unresolved (Q 0.82 V, QB 0.75 V). Its waveform showed
+LCLK rising 4.85 ns after SAE, 0.1 ns before SAE fell: in that sample the
+bias current, and with it the tail and the timer's ramps, came out 34 to 42 %
+under the sample without mismatch, and the timer follows the core by design.
+The core bench held SAE 5 ns whatever the strobe. It now lengthens the
+request, once for the whole run, whenever a strobe leaves the latch less
+than 2.5 ns, and says so; the same sample then gives a residual of 0.55 mV
+(the bench run by hand on that sample's header, schematic). The spread of the
+bias current with mismatch, 0.90 to 1.49 ns from EN to the strobe at tt over
+20 samples, is left as it is. It moves the read time with the preamplifier's
+own speed, and the column bench, which has no mismatch, judges t_read.
+
+Trim step on the drawn core
+---------------------------
+On the extraction the trip point moved 2.60 mV between codes 15 and 16 at
+tt, while a DC analysis of the same netlist gives 1.85 mV. The schematic
+showed the same effect at only a few percent at tt. The difference grew with
+the output and DAC node capacitance and shrank slowly as the strobe came
+later (2.49, 2.40 and 2.32 mV for strobes 1.15, 1.30 and 1.50 ns after EN on
+an earlier extraction). The two notes that follow found two of its causes.
+
+DAC code not settled at the window
 ----------------------------------
+Each forced trial steps the trim code 0, 31 and the code within the first
+0.7 ns, so that d_cosim sends every bit. On the extraction the DAC's switch
+nodes took about 4 ns to settle from those steps: what one code changed on
+the outputs before EN fell from 6.9 mV to 3.0 mV over the last ns before EN,
+where it settles at 2.1 mV, and the step between codes 15 and 16 read 2.73 mV
+instead of 2.35 mV (scratch trials at tt). A read finds a code that has stood
+still since calibration, so the core benches now release precharge 5 ns into
+each trial instead of 2.
+
+DAC head start through the equalizer
+------------------------------------
+Before EN the equalizer holds the outputs together, and the DAC's
+differential current flows through it. The drop across it is a head start
+that the input does not get, because the lines move only as the window
+opens. In scratch trials at tt the outputs differed by 2.1 mV between codes
+15 and 16 at EN, while the input had built almost nothing, and the step read
+at the strobe was 1.81 mV on the schematic and 2.35 mV on the extraction,
+whose outputs settle about 2.5 times slower. A 4 um equalizer (two 2 um
+halves in opposite directions, so both outputs carry the same diffusion) cut
+the head start to 0.6 mV and the step to 1.74 mV on the schematic and 1.95
+mV on the extraction in the same trials. In the dac bench on the extraction
+the steps around the middle codes are 2.02 to 2.11 mV at tt and up to 3.03
+mV at fs_hot (between codes 15 and 16), because the outputs are still
+slewing at the strobe there. trim_step stays open for the reason in the
+next note.
+
+Drawn core's outputs still slewing at the strobe (open)
+-------------------------------------------------------
+The drawn core's outputs carry about 71 fF of wiring each, most of it on the
+buses of the four sink rows, which span the core's width. Against the
+schematic, the input's differential current rises about 3.7 times slower on
+them, and the outputs' time constant is near 2 ns where the strobe comes 0.9
+to 1.7 ns after EN. At the strobe of a trial at balance the outputs then
+still lie 83 mV under their settled common mode at sf_cold (load current
+104 % off, input pair 113 mV out of saturation) and 53 mV over it at fs_hot
+(core_op on the extraction, commit d009b83). Moving the strobe out by 1.5 of
+these time constants would take t_read past 3 ns at ss_cold. The fix is in
+the layout: sinks drawn beside the outputs in a compact block, rather than
+four rows across the core. It is not done, and the window rows and trim_step
+stand in ``signoff/pending`` with their figures on the extraction.
+
+Drawn core in the read path
+---------------------------
 With the drawn core's layout key in the read path configuration, a whole
 sign-off run on a clean clone of commit 52bdb7f was stopped after 42
 minutes. By then a core_cal sample took 307 to 465 s against a mean of 140 s
 on the schematic (the extraction has 313 devices and about 700 coupling
-capacitors, and the trials were 7 ns long), which puts the whole run at
-about 160 minutes on eight cores, past the 120 minutes that CI allows. The
-column bench's main run also stopped at ss_cold and sf_cold with "Timestep
-too small" at 1.61 us. The read path is therefore judged on the schematic
-core, the drawn core in its own configuration, and the extracted figures
-gathered so far are in the README.
-
-Trim step on the drawn core
----------------------------
-On the extraction the trip point moves 2.60 mV between codes 15 and 16 at
-tt, while a DC analysis of the same netlist gives 1.85 mV. The schematic
-shows the same effect at only a few percent at tt. The difference grows with
-the output and DAC node capacitance and shrinks slowly as the strobe comes
-later (2.49, 2.40 and 2.32 mV for strobes 1.15, 1.30 and 1.50 ns after EN on
-an earlier extraction), so the strobe timing of the schematic leaves the
-drawn core short of its settled step. It stays open, see the attempts below.
+capacitors, and the trials were 7 ns long), which put the whole run near 160
+minutes on eight cores, past the 120 minutes that CI allows. The column
+bench's main run also stopped at ss_cold and sf_cold with "Timestep too
+small" at 1.61 us. Alone on the machine, a trial on the extraction took 1.9 s
+against 1.1 s on the schematic, nearly all of it in evaluating the 315
+devices. The benches were made lighter (50 ps largest step, which took 40 %
+of the points out of a trial, each code searched once per run, 0.1 mV search
+resolution in core_cal and core_psr), and the column bench puts a 100 GOhm
+shunt on every node, with which the ss_cold deck ran past 1.61 us in 4.4
+minutes. The read path is now judged on the extraction (commit d009b83).
 
 Window common mode at fs_hot after the timer was cut
 -----------------------------------------------------
@@ -265,6 +340,12 @@ the strobe turns into about 1 mV at this sample's 9 mV offset. The bench
 refuses such a trip point rather than report it, so the sample gives no value
 and the rows of this bench stand in ``signoff/pending`` until it is found.
 
+In the CI run of commit 7ebf8e0, after the timer was cut, ff_hot sample 1 gave
+a value, and ss_cold sample 20 stopped instead: its latch was still unresolved
+when SAE fell, in a trial near balance (Q 0.82 V, QB 0.75 V). That second
+case was a strobe that came 0.1 ns before SAE fell, see "Late strobe cut
+short by the request"; the first is not yet explained.
+
 Bias start-up bench fell behind the references
 ----------------------------------------------
 The references of the bias were changed to the units the preamplifier and DAC
@@ -280,12 +361,6 @@ A single narrow device with many fingers can fall into a different model bin
 than the single-finger reference unit it is meant to copy. In the bias, one
 nf=20 device carried 16 % more current than twenty separate W 0.5 units.
 Mirrors now use separate devices, or fingers of exactly the reference width.
-
-In the CI run of commit 7ebf8e0, after the timer was cut, ff_hot sample 1 gave
-a value, and ss_cold sample 20 stopped instead: its latch was still unresolved
-when SAE fell, in a trial near balance (Q 0.82 V, QB 0.75 V). Both cases lie
-within a fraction of a millivolt of the trip point, where the trial's outcome
-depends on how fast the latch leaves its metastable point.
 
 Attempts on rows not met
 ------------------------
