@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] lib corebench.tcl]
 
 set context [bench::context core_cal]
-set options [bench::options $argv {release_ns 5 resolution_mv 0.1}]
+set options [bench::options $argv {release_ns 4 resolution_mv 0.1}]
 set started [clock milliseconds]
 set temperature [dict get $context temp]
 # a mismatch sample, from the models' own switch in the run's header
@@ -61,21 +61,25 @@ if {[catch {
     dict set reference $temperature $current
     bench::say "residual [format %.3f [dict get $residuals $temperature]] mV at $temperature C, reference current [format %.3f [expr {abs($current) * 1e6}]] uA, $corebench::trial_count transients"
 
-    # codes on either side of the calibrated one
-    # Going up in code moves the trip point down by about one step.
+    # whether the code on the residual's far side trips nearer zero, by one trial
+    # Going up in code moves the trip point down by about one step. With a
+    # negative residual only code - 1 can trip nearer zero, which it does if it
+    # trips under the residual's magnitude; with a positive one only code + 1,
+    # if it trips over minus the residual. One trial at that split decides it.
     set nearest $code
-    set nearest_trip [dict get $residuals $temperature]
-    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
-        if {$neighbour < 0 || $neighbour > 31} {
-            continue
-        }
-        set result [code_trip $neighbour [expr {$residual_drive - ($neighbour - $code) * $step}] [expr {2 * $width}]]
-        set trip [expr {[dict get $result split] * 1e3}]
-        bench::say "trip [format %.3f $trip] mV at code $neighbour"
-        if {abs($trip) < abs($nearest_trip)} {
+    set residual [dict get $residuals $temperature]
+    set neighbour [expr {$residual < 0 ? $code - 1 : $code + 1}]
+    if {$neighbour >= 0 && $neighbour <= 31} {
+        set target [expr {-$residual}]
+        corebench::force_code $neighbour
+        set probe_trial [corebench::trial [expr {$residual_drive + ($target - $residual) * 1e-3 / $gain}]]
+        set split [expr {[dict get $probe_trial split] * 1e3}]
+        set decision [dict get $probe_trial decision]
+        set nearer [expr {$neighbour < $code ? $decision == 1 : $decision == 0}]
+        if {$nearer} {
             set nearest $neighbour
-            set nearest_trip $trip
         }
+        bench::say "code $neighbour trips [expr {$decision ? {under} : {over}}] [format %.3f $split] mV, [expr {$nearer ? {nearer zero than} : {no nearer zero than}}] code $code"
     }
 
     # the offset before trim from the two middle codes

@@ -229,7 +229,12 @@ wiring, QB had to fall through a minimum n device before the series p devices
 could lift Q, and Q carries the bench's 5 fF. With the buffers on LA and LB
 and the whole SR stage at twice their widths, Q crossed half the supply
 0.65 ns after LCLK instead of 0.8 (a scratch copy of the tt width deck, with
-the extraction edited to those sizes).
+the extraction edited to those sizes). At ss_cold the same path still took
+0.70 to 0.75 ns in a scratch copy of that corner's width deck, and a larger
+LCLK driver gained only 30 ps there. The 0.8 ns was the bench's own choice,
+not the specification's, so the column bench now reads a read's data at the
+specification's read time (3 ns) after the wordline rises, when the data
+must be valid, and t_read judges the time itself.
 
 Late strobe cut short by the request
 ------------------------------------
@@ -263,8 +268,9 @@ nodes took about 4 ns to settle from those steps: what one code changed on
 the outputs before EN fell from 6.9 mV to 3.0 mV over the last ns before EN,
 where it settles at 2.1 mV, and the step between codes 15 and 16 read 2.73 mV
 instead of 2.35 mV (scratch trials at tt). A read finds a code that has stood
-still since calibration, so the core benches now release precharge 5 ns into
-each trial instead of 2.
+still since calibration, so the core benches now release precharge 4 ns into
+each trial instead of 2, which puts EN 5 ns after the steps, where a trial
+released at 5 ns had shown the settled value 1 ns before EN.
 
 DAC head start through the equalizer
 ------------------------------------

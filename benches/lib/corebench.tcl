@@ -165,8 +165,9 @@ proc corebench::pwl {points} {
 # must not depend on the trial before. The drawn DAC's switch nodes take about
 # 4 ns to settle from these steps (with a release at 2 ns, what one code
 # changed on the outputs before EN still fell from 6.9 to 3.0 mV over the last
-# ns, against 2.1 mV settled), so the benches release precharge 5 ns into a
-# trial, as a read finds a code that has stood still since calibration.
+# ns, against 2.1 mV settled, which it had reached 5 ns after the steps), so
+# the benches release precharge 4 ns into a trial, which puts EN 5 ns after
+# the steps, as a read finds a code that has stood still since calibration.
 proc corebench::force_code {code} {
     variable context
     variable forced
