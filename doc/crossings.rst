@@ -5,7 +5,9 @@ The specification's ranges allow corners that the five sign-off corners do not
 cover. Each block's shortest bench was run once at these crossings, outside
 CI, on the schematic and without mismatch. The slow and cold crossings (ss
 and sf at 1.62 V and -40 C) are the sign-off corners ss_cold and sf_cold
-themselves, so they are not repeated here.
+themselves, so they are not repeated here. Since commit d009b83 the read path
+is judged on the drawn core's extraction, and these crossings have not been
+rerun on it; ``signoff/pending`` lists that.
 
 The sense core, timer, calsw and bias were run with core_cal, and the bias
 alone with its start-up deck at both ramps. The runs below were made on

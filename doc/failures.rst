@@ -503,4 +503,31 @@ named.
        attempt).
      - 39.6 mV at fs_hot, from 29.4 mV (CI run of commit 7ebf8e0, schematic).
 
+   * - trim_step
+     - Output equalizer W 4 against the DAC's head start, with the trials'
+       code settled and the drawn core in the read path.
+     - 2.02 to 2.11 mV around the middle codes at tt and up to 3.03 mV at
+       fs_hot on the extraction (``signoff sim signoff/read_path.toml dac``
+       at tt and fs_hot on the working tree before commit d009b83).
+   * - offset_residual
+     - Drawn core in the read path, latch with low-threshold n devices.
+     - At most 2.99 mV at tt, ss_cold and ff_hot, but 33.8 mV at sf_cold and
+       5.40 mV at fs_hot, where the preamplifier's gain at the strobe falls
+       to about 0.5 (whole sign-off run of a clean clone of commit d009b83,
+       stopped before it finished).
+   * - supply_ripple, bitline_cm
+     - Drawn core in the read path, same run.
+     - 6.44 mV and 8.43 mV at sf_cold, met at the other corners (at most
+       1.79 mV and 0.74 mV).
+   * - supply_current
+     - Drawn core in the read path.
+     - 207.7 uA at tt: timer 55.0 uA and sense core 75.1 uA, against 31.8
+       and 44.6 uA on the schematic, for the wiring switched at each read
+       (``signoff sim signoff/read_path.toml column --corner tt`` on commit
+       6fe412f).
+   * - window_load_current, window_common_mode, window_saturation
+     - Drawn core in the read path.
+     - 104 %, 83 mV and -113 mV at sf_cold, 26 %, 53 mV and 10 mV at fs_hot
+       (core_op at those corners on commit d009b83).
+
 The rows still missed are listed in ``signoff/pending`` with their figures.

@@ -32,6 +32,22 @@ def cell(value):
     return f"{value:.4g}"
 
 
+def drawn_core(run, figure):
+    """Whether the bench behind a row simulated the drawn sense core
+
+    signoff's values.csv labels every row of the read path "schematic", even
+    where the bench's netlist holds the sense core's extraction, so the
+    netlists of the runs themselves decide.
+    """
+    bench = figure.split(".")[0]
+    for cells in (Path(run) / "spec" / bench).glob("*/cells.spice"):
+        with cells.open() as handle:
+            head = [next(handle, "") for _ in range(5)]
+        if any("sense_core, extracted by Magic" in line for line in head):
+            return True
+    return False
+
+
 def table(configs, runs, run_name):
     print(f"results_table: rows from {', '.join(configs)}")
     values = {}
@@ -47,6 +63,9 @@ def table(configs, runs, run_name):
                 values.setdefault(record["row"], {}).setdefault(corner, []).append(
                     (float(record["value"]), where))
                 sources.setdefault(record["row"], set()).add(record["netlist"])
+        for row in rows_of_run(run, configs, runs):
+            if "figure" in row and drawn_core(run, row["figure"]):
+                sources[row["name"]] = {"layout (sense core)"}
         print(f"results_table: values from {path}")
     lines = [BEGIN, "",
              f"Figures of {run_name}. Each corner gives the worst run there, over every mismatch sample"
@@ -89,6 +108,11 @@ def table(configs, runs, run_name):
                      + f" | {source} | {status} |")
     lines += ["", END]
     return "\n".join(lines)
+
+
+def rows_of_run(run, configs, runs):
+    """The [[spec]] rows of the configuration whose run folder this is"""
+    return rows_of(configs[runs.index(run)])
 
 
 def configs_rows(configs):

@@ -23,81 +23,86 @@ A read releases PRE_B, selects the column, raises SAE and pulses the wordline as
 
 ## Results
 
-The table below is written by `make datasheet` from a whole sign-off run of both configurations. The read path's rows come from the schematic of the sense core, and the sense core's own rows from its extracted layout, as the Source column says. Rows missed there stand in `signoff/pending` with their figures, and `doc/failures.rst` records the attempts made on each.
+The table below is written by `make datasheet` from a whole sign-off run of both configurations. Every bench that instantiates the sense core simulates its extracted layout, and the other blocks their schematics; the Source column says which netlist each row's benches used. Rows missed there stand in `signoff/pending` with their figures, and `doc/failures.rst` records the attempts made on each.
 
 <!-- results table, written by doc/results_table.py -->
 
-Figures of the CI run of commit 7ebf8e0 (.ci/run on a clean clone; read path on the schematic), with the sense core's configuration run from the same clone afterwards. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+Figures of the read-path check of the CI run of commit 41f488c (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows `signoff run signoff/sense_core.toml --only spec` on commit 41f488c. Each corner gives the worst run there, over every mismatch sample where the row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Wordline rise to latched data (t_read) | at most 3 ns | 1.251 | 2.027 | 0.9199 | 1.897 | 1.01 | schematic | met |
-| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV |  |  |  |  |  |  | no value |
-| Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 52.77 | 56.65 | 52.55 | 56.42 | 53.59 | schematic | met |
-| Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV | 0.5365 (sample 3) | 0.5745 (sample 4) | 0.759 (sample 3) | 1.6 (sample 4) | 1.07 (sample 4) | schematic | met |
-| Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV | 0.184 (sample 4) | 0.115 (sample 5) | 0.558 (sample 3) | 0.924 (sample 4) | 0.3465 (sample 4) | schematic | met |
-| Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | schematic | met |
-| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV | 1.924 | 1.916 | **2.279** | **2.297** | **2.396** | schematic | missed |
-| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV | 29.46 | 28.96 | 33.37 | 33.43 | 35.5 | schematic | met |
+| Wordline rise to latched data (t_read) | at most 3 ns | 1.662 | 2.63 | 1.274 | 2.604 | 1.403 | layout (sense core) | met |
+| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 2.617 (sample 1) | 1.725 (sample 19) | **4.266 (sample 20)** | **12.12 (sample 15)** | **4.251 (sample 1)** | layout (sense core) | missed |
+| Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
+| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 55.18 | 55.08 | 53.14 | 52 | 54.47 | layout (sense core) | met |
+| Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV |  |  |  |  |  | layout (sense core) | no value |
+| Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV |  |  |  |  |  | layout (sense core) | no value |
+| Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | layout (sense core) | met |
+| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV |  |  |  |  |  | layout (sense core) | no value |
+| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV |  |  |  |  |  | layout (sense core) | no value |
 | Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.6125 (ramp_us=1) | 0.5875 (ramp_us=1) | 0.3975 (ramp_us=1) | 0.4525 (ramp_us=1) | 0.4575 (ramp_us=1) | schematic | met |
-| Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | schematic | met |
-| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **152** |  |  |  |  | schematic | missed |
-| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.03691 |  |  |  |  | schematic | met |
+| Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | layout (sense core) | met |
+| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **207.7** |  |  |  |  | layout (sense core) | missed |
+| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.2389 |  |  |  |  | layout (sense core) | met |
 | Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 |  |  |  |  | configured | met |
 | Reset test in Icarus, outputs that are unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | configured | met |
 | Routing, DRC and antenna violations of the calibration logic after the stock flow (flow_violations) | at most 0 | 0 |  |  |  |  | configured | met |
 | Worst setup slack of the logic, slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 3.221 |  |  |  |  | configured | met |
 | Worst hold slack of the logic, slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.1595 |  |  |  |  | configured | met |
-| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported |  |  |  |  |  |  | no value |
-| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV |  |  |  |  |  |  | no value |
-| Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV | 0.5365 (sample 3) | 0.5745 (sample 4) | 0.759 (sample 3) | **1.6 (sample 4)** | **1.07 (sample 4)** | schematic | stretch, reported |
-| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV |  |  |  |  |  |  | no value |
-| Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 3.808 | 0.3618 | 8.279 | **36.44** | 18.24 | schematic | missed |
-| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 5.419 | 0.0008499 | 16.52 | 26.8 | **39.59** | schematic | missed |
-| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 141.4 | 113.7 | 67.04 | **21.5** | 57.21 | schematic | missed |
-| Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 18.44 | 23.57 | 16.63 |  |  | layout | met |
-| Wrong decisions of the two cores, 10 mV input either way, code 16 (decision) | at most 0 | 0 | 0 | 0 |  |  | layout | met |
+| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported | 0.184 (sample 2) | 0.08475 (sample 10) | 1.953 (sample 2) | 0.436 (sample 4) | 2.781 (sample 2) | layout (sense core) | stretch, reported |
+| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV | **2.617 (sample 1)** | 1.725 (sample 19) | **4.266 (sample 20)** | **12.12 (sample 15)** | **4.251 (sample 1)** | layout (sense core) | stretch, reported |
+| Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV |  |  |  |  |  | layout (sense core) | no value |
+| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV | **8.991 (sample 20)** | **11.84 (sample 20)** | **19.32 (sample 20)** | **9.241 (sample 20)** | **20.49 (sample 20)** | layout (sense core) | missed |
+| Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
+| Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
+| Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
+| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 2.458 | **20.49** | 16.1 | **103.7** | **25.63** | layout (sense core) | missed |
+| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 1.988 | 18.18 | 29.3 | **84.37** | **51.47** | layout (sense core) | missed |
+| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 145.6 | 108.2 | 65 | **-113.2** | **11.94** | layout (sense core) | missed |
+| Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 16.07 | 20.7 | 14.04 |  |  | layout (sense core) | met |
+| Wrong decisions of the two cores, 10 mV input either way, code 16 (decision) | at most 0 | 0 | 0 | 0 |  |  | layout (sense core) | met |
 
 <!-- end of results table -->
 
-That run ended with `SIGNOFF FAIL` on the read path, because window_common_mode missed at fs_hot after the timer change and was not yet in `signoff/pending`, so CI stopped before the sense core's configuration, which was then run from the same clone and passed. The row is listed now, and every other failing item of that run was already listed. In that run, offset_residual, residual_after_temperature_change and the offset before trim have no table entry, because ss_cold sample 20 stopped with its latch still unresolved in a trial near balance. Over the other 99 samples the residual is at most 2.98 mV (ff_hot sample 9, 1.44 mV worst at tt), the residual after a temperature change at most 9.42 mV (ff_hot sample 9, over 4 mV in 15 samples), and the offset before trim at most 19.2 mV (fs_hot sample 9), read from the samples' own bench logs.
+The read-path check of that run took 5366 s and ended in an error outside `signoff/pending`: at sf_cold the dac bench had not finished after its 20 minutes (it had reached its last code), so trim_step and trim_range have no sf_cold entry. trim_step is pending, and trim_range has a value at the four other corners and is met there. The bench now has 30 minutes; no whole run has shown that yet, and CI stopped before the sense core's configuration. In core_psr, sf_cold samples 4 and 5 gave no value, because the bench's common-mode step reached -153 mV rather than -150 mV within 2 mV. signoff labels every read-path row "schematic" in its values, although the benches simulated the drawn core's extraction; the Source column is read from the runs' netlists instead.
 
 ### The drawn core
 
-The sense core is drawn by `layout/sense_core.tcl` from the PDK's device generators, mirror-symmetric about one axis, with the input pair common-centroid (ABBA over two rows), dummies at every row end and the latch on the output rows. Its own configuration (`signoff/sense_core.toml`) passes Magic's and KLayout's DRC with no error, matches its schematic in LVS, catches the planted missing via, and decides correctly for a 10 mV input either way on the extraction at tt, ss_cold and ff_hot. The extraction puts about 71 fF of wiring on each preamplifier output, equal within 0.7 fF, and up to 18 fF on a DAC node.
+The sense core is drawn by `layout/sense_core.tcl` from the PDK's device generators, mirror-symmetric about one axis, with the input pair common-centroid (ABBA over two rows), dummies at every row end and the latch on the output rows. Its own configuration (`signoff/sense_core.toml`) passes Magic's and KLayout's DRC with no error, matches its schematic in LVS, catches the planted missing via, and decides correctly for a 10 mV input either way on the extraction at tt, ss_cold and ff_hot. The extraction puts about 71 fF of wiring on each preamplifier output, equal within 0.7 fF, 10 to 18 fF on each latch node, and up to 18 fF on a DAC node.
 
-The read path is not yet judged with the extracted core, because the extraction made the core benches about 2.8 times slower, which takes CI past its time limit, and the column bench stopped at ss_cold and sf_cold with "Timestep too small". These figures were taken on the extraction before it was set aside (schematic elsewhere, no mismatch unless a sample is named):
+Since commit d009b83 the read path is judged on that extraction. The drawn core reads correctly at every corner, but its wiring makes it slower than the schematic: its outputs settle with a time constant near 2 ns against a strobe 0.9 to 1.7 ns after EN, so at sf_cold the preamplifier is still below its operating point when the latch samples it. Worst figures beside those of the schematic core (CI run of commit 7ebf8e0), from the CI run of the results table:
 
-| Figure | tt | Other corners | Run |
-|---|---|---|---|
-| Residual offset after calibration, 19 of 20 samples | 2.67 mV worst (sample 17) | | whole run of commit 52bdb7f, stopped after 42 minutes |
-| Residual after a temperature change, same samples | 11.48 mV worst (sample 1) | | same |
-| Trip-point step between codes 15 and 16 | 2.60 mV (1.85 mV in a DC analysis) | | `signoff sim signoff/read_path.toml core_op --corner tt` on the working tree before commit 42438ed |
-| Window rows: load current, common mode, saturation margin | 8.1 %, 10.1 mV, 145 mV | ff_hot 5.2 %, 8.2 mV, 86 mV; sf_cold 105 %, 85.5 mV, -115 mV | core_op at each corner, same working tree, sf_cold with 7 ns trials |
+| Row | Schematic core | Drawn core |
+|---|---|---|
+| t_read | 2.03 ns (ss_cold) | 2.63 ns (ss_cold) |
+| offset_residual | 2.98 mV (99 of 100 samples) | 12.1 mV (sf_cold), 4.27 mV (ff_hot) |
+| residual_after_temperature_change | 9.42 mV | 20.5 mV |
+| supply_ripple, bitline_cm | 1.6 mV, 0.92 mV | 4.29 mV, 5.52 mV (sf_cold) |
+| trim_step | 2.40 mV | 2.85 mV (fs_hot; sf_cold ran out of time) |
+| supply_current | 152.0 uA | 207.7 uA |
+| window rows at sf_cold | 36.4 %, 26.8 mV, 21.5 mV | 103.7 %, 84.4 mV, -113.2 mV |
+
+The rows missed there stand in `signoff/pending`. The cure is a smaller drawing of the core: most of each output's wiring lies on the buses of the four sink rows, which span the core's width, see `doc/failures.rst`.
 
 ### Supply current
 
-The column bench prints the supply current of each block group from a copy of the read path in which each group has its own supply, over the same 16 reads at 100 M reads/s (tt, the CI run of the results table, schematic). The plan's budget for the same groups is beside it.
+The column bench prints the supply current of each block group from a copy of the read path in which each group has its own supply, over the same 16 reads at 100 M reads/s (tt, the CI run of the results table, drawn sense core). The schematic figures are those of the CI run of commit 7ebf8e0, and the plan's budget for the same groups is beside them.
 
-| Group | Measured, uA | Budget, uA |
-|---|---|---|
-| Wordline, control and logic drivers with their lines | 40.4 | 34 |
-| Column precharge and calsw | 15.2 | 4 |
-| Sense core (preamplifier, DAC, latch) | 44.6 | 33 |
-| Timer | 31.8 | 15 with the latch |
-| Bias | 20.2 | 11 |
-| Array, mux and write driver | 0.0 | |
-| Total | 152.0 | 97 |
+| Group | Drawn core, uA | Schematic, uA | Budget, uA |
+|---|---|---|---|
+| Wordline, control and logic drivers with their lines | 41.3 | 40.4 | 34 |
+| Column precharge and calsw | 17.1 | 15.2 | 4 |
+| Sense core (preamplifier, DAC, latch) | 75.1 | 44.6 | 33 |
+| Timer | 55.0 | 31.8 | 15 with the latch |
+| Bias | 19.6 | 20.2 | 11 |
+| Array, mux and write driver | 0.1 | 0.0 | |
+| Total | 208.1 | 152.0 | 97 |
 
-The timer's ramp detectors were cut this release, which took the timer from 38.7 uA to 31.8 uA. The sense core carries 13 uA of DAC units and sinks all the time, because switching them kicked VBU and VBS, and the bias carries the VOP replica at the pair's full unit current. A replica at half current would save 2.7 uA, but moved VOP by up to 38 mV at the hot corners in a DC analysis, so the row stays 2.0 uA over its limit.
+The groups add up to 208.1 uA in the breakdown run, against 207.7 uA in the main run that the row takes. The drawn core adds about 56 uA: the timer drives the core's EN, PRE_EN, PRE_EN_B and LCLK nets with their wiring, and the core switches its latch and SR nodes, each with 10 to 18 fF of wiring, at every read. The sense core also carries 13 uA of DAC units and sinks all the time, because switching them kicked VBU and VBS, and the bias carries the VOP replica at the pair's full unit current. The row misses by 58 uA, and the cure is a smaller drawing of the core, see `doc/failures.rst`.
 
 ### Model and calibration over many offsets
 
-The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. In the CI run of commit 7ebf8e0, at tt on the schematic, the model bench took a step of 1.901 mV, an offset of -0.002 mV, 2.304 ns from SAE to the latch decision and 1.228 ns from EN to it, and the model's trip points agree with the transistors' within 0.037 mV over all 32 codes (model_offset, limit 1.5 mV). With the DAC fault planted the figure is 3.8 mV.
+The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. In the CI run of commit 41f488c, at tt on the drawn core, the model bench took a step of 2.069 mV, an offset of 1.542 mV, 2.575 ns from SAE to the latch decision and 1.474 ns from EN to it, and the model's trip points agree with the transistors' within 0.239 mV over all 32 codes (model_offset, limit 1.5 mV). On the schematic, in the CI run of commit 7ebf8e0, the agreement was 0.037 mV, and 3.8 mV with the DAC fault planted.
 
 `make model-mc` runs the calibration logic with the model over 1000 offset draws of 5 mV sigma (seed 1, step 1.888 mV). Run on the working tree just before commit 42438ed, the residual had a mean of -0.027 mV, a sigma of 0.553 mV and a worst of -0.944 mV, which is half a step, with no draw beyond 2 mV and no code saturated. With 12 mV sigma, 16 draws saturate the code and 7 end beyond 4 mV, because they lie outside the trim range.
 
@@ -180,7 +185,7 @@ Each bench is run by `signoff` at each corner and sample, in its own folder, wit
 | flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 |
 | core_latch | ngspice deck, two drawn cores at +/-10 mV (sense_core configuration) | errors, split_min_mv | 3 |
 
-In the CI run of the results table a column corner took 15 to 17 minutes (wordline search about 4, main run 11 to 13, and the supply breakdown 5 more at tt), and the spec check 3713 s of wall-clock time on eight cores.
+In the CI run of the results table a column corner took 14 to 20 minutes on the drawn core (wordline search 3 to 7, main run 11.5 to 13, and the supply breakdown at tt), a core_cal sample up to 7.7 minutes, and the read-path spec check 5366 s of wall-clock time on eight cores; its faults took about half an hour more.
 
 ## Repository
 

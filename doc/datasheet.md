@@ -76,61 +76,62 @@ To override the trim, hold trim_force high and apply the code on trim_code. The 
 
 <!-- results table, written by doc/results_table.py -->
 
-Figures of the CI run of commit 7ebf8e0 (.ci/run on a clean clone; read path on the schematic), with the sense core's configuration run from the same clone afterwards. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+Figures of the read-path check of the CI run of commit 41f488c (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows `signoff run signoff/sense_core.toml --only spec` on commit 41f488c. Each corner gives the worst run there, over every mismatch sample where the row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Wordline rise to latched data (t_read) | at most 3 ns | 1.251 | 2.027 | 0.9199 | 1.897 | 1.01 | schematic | met |
-| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV |  |  |  |  |  |  | no value |
-| Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 52.77 | 56.65 | 52.55 | 56.42 | 53.59 | schematic | met |
-| Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV | 0.5365 (sample 3) | 0.5745 (sample 4) | 0.759 (sample 3) | 1.6 (sample 4) | 1.07 (sample 4) | schematic | met |
-| Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV | 0.184 (sample 4) | 0.115 (sample 5) | 0.558 (sample 3) | 0.924 (sample 4) | 0.3465 (sample 4) | schematic | met |
-| Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | schematic | met |
-| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV | 1.924 | 1.916 | **2.279** | **2.297** | **2.396** | schematic | missed |
-| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV | 29.46 | 28.96 | 33.37 | 33.43 | 35.5 | schematic | met |
+| Wordline rise to latched data (t_read) | at most 3 ns | 1.662 | 2.63 | 1.274 | 2.604 | 1.403 | layout (sense core) | met |
+| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 2.617 (sample 1) | 1.725 (sample 19) | **4.266 (sample 20)** | **12.12 (sample 15)** | **4.251 (sample 1)** | layout (sense core) | missed |
+| Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
+| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 55.18 | 55.08 | 53.14 | 52 | 54.47 | layout (sense core) | met |
+| Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV |  |  |  |  |  | layout (sense core) | no value |
+| Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV |  |  |  |  |  | layout (sense core) | no value |
+| Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | layout (sense core) | met |
+| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV |  |  |  |  |  | layout (sense core) | no value |
+| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV |  |  |  |  |  | layout (sense core) | no value |
 | Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.6125 (ramp_us=1) | 0.5875 (ramp_us=1) | 0.3975 (ramp_us=1) | 0.4525 (ramp_us=1) | 0.4575 (ramp_us=1) | schematic | met |
-| Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | schematic | met |
-| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **152** |  |  |  |  | schematic | missed |
-| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.03691 |  |  |  |  | schematic | met |
+| Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | layout (sense core) | met |
+| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **207.7** |  |  |  |  | layout (sense core) | missed |
+| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.2389 |  |  |  |  | layout (sense core) | met |
 | Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 |  |  |  |  | configured | met |
 | Reset test in Icarus, outputs that are unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | configured | met |
 | Routing, DRC and antenna violations of the calibration logic after the stock flow (flow_violations) | at most 0 | 0 |  |  |  |  | configured | met |
 | Worst setup slack of the logic, slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 3.221 |  |  |  |  | configured | met |
 | Worst hold slack of the logic, slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.1595 |  |  |  |  | configured | met |
-| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported |  |  |  |  |  |  | no value |
-| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV |  |  |  |  |  |  | no value |
-| Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV | 0.5365 (sample 3) | 0.5745 (sample 4) | 0.759 (sample 3) | **1.6 (sample 4)** | **1.07 (sample 4)** | schematic | stretch, reported |
-| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV |  |  |  |  |  |  | no value |
-| Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 3.808 | 0.3618 | 8.279 | **36.44** | 18.24 | schematic | missed |
-| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 5.419 | 0.0008499 | 16.52 | 26.8 | **39.59** | schematic | missed |
-| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 141.4 | 113.7 | 67.04 | **21.5** | 57.21 | schematic | missed |
-| Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 18.44 | 23.57 | 16.63 |  |  | layout | met |
-| Wrong decisions of the two cores, 10 mV input either way, code 16 (decision) | at most 0 | 0 | 0 | 0 |  |  | layout | met |
+| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported | 0.184 (sample 2) | 0.08475 (sample 10) | 1.953 (sample 2) | 0.436 (sample 4) | 2.781 (sample 2) | layout (sense core) | stretch, reported |
+| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV | **2.617 (sample 1)** | 1.725 (sample 19) | **4.266 (sample 20)** | **12.12 (sample 15)** | **4.251 (sample 1)** | layout (sense core) | stretch, reported |
+| Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV |  |  |  |  |  | layout (sense core) | no value |
+| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV | **8.991 (sample 20)** | **11.84 (sample 20)** | **19.32 (sample 20)** | **9.241 (sample 20)** | **20.49 (sample 20)** | layout (sense core) | missed |
+| Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
+| Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
+| Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
+| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 2.458 | **20.49** | 16.1 | **103.7** | **25.63** | layout (sense core) | missed |
+| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 1.988 | 18.18 | 29.3 | **84.37** | **51.47** | layout (sense core) | missed |
+| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 145.6 | 108.2 | 65 | **-113.2** | **11.94** | layout (sense core) | missed |
+| Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 16.07 | 20.7 | 14.04 |  |  | layout (sense core) | met |
+| Wrong decisions of the two cores, 10 mV input either way, code 16 (decision) | at most 0 | 0 | 0 | 0 |  |  | layout (sense core) | met |
 
 <!-- end of results table -->
 
-The read path's rows come from the schematic of the sense core and the sense core's own rows (preamp_split, decision) from its extracted layout. The offset rows have no entry above because one of the 100 samples (ss_cold sample 20) stopped with its latch still unresolved in a trial near balance. Over the other 99 samples the residual offset after calibration is at most 2.98 mV (ff_hot sample 9), within the 4 mV limit, and the residual after a temperature change from the calibration temperature to the other extreme at most 9.42 mV. Recalibrate after a large temperature change. On the drawn core in the read path, measured before it was set aside, 19 samples at tt gave a residual of at most 2.67 mV.
+Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.63 ns, but its wiring makes its preamplifier slow: at sf_cold the outputs are still below their operating point when the latch samples them, and there the residual offset after calibration reaches 12.1 mV, the offset shift under supply ripple 4.29 mV and under a bitline common-mode step 5.52 mV. At tt the residual is at most 2.62 mV. The residual after a temperature change from the calibration temperature to the other extreme reaches 20.5 mV, so recalibrate after a large temperature change.
 
-The rows that miss their limits are listed in the project's pending list with their reasons: the trim step at three corners (at most 2.40 mV against 2.0 mV), the supply current (152.0 uA against 150 uA), and three project rows on the preamplifier's operating point at the strobe at sf_cold and fs_hot.
+The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset and its shifts at the corners named above, the trim step (2.20 to 2.85 mV against 2.0 mV), the supply current (207.7 uA against 150 uA), and three project rows on the preamplifier's operating point at the strobe.
 
 ## Supply current
 
-The average supply current at 100 M reads/s is 152.0 uA at tt on the schematic (the CI run of the results table), against the specification's 150 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. By block group:
+The average supply current at 100 M reads/s is 207.7 uA at tt with the drawn sense core (the CI run of the results table), against the specification's 150 uA; the same read path on the schematic core drew 152.0 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. By block group, from the bench's breakdown run, which adds up to 208.1 uA:
 
 | Group | uA |
 |---|---|
-| Wordline, control and logic drivers with their lines | 40.4 |
-| Column precharge and calsw | 15.2 |
-| Sense core (preamplifier, DAC, latch) | 44.6 |
-| Timer | 31.8 |
-| Bias | 20.2 |
-| Total | 152.0 |
+| Wordline, control and logic drivers with their lines | 41.3 |
+| Column precharge and calsw | 17.1 |
+| Sense core (preamplifier, DAC, latch) | 75.1 |
+| Timer | 55.0 |
+| Bias | 19.6 |
+| Array, mux and write driver | 0.1 |
+| Total | 208.1 |
 
-About 33 uA of it flows all the time (bias 20 uA and DAC units 13 uA), so the current at a lower read rate falls towards that level.
+About 33 uA of it flows all the time (bias 20 uA and DAC units 13 uA), so the current at a lower read rate falls towards that level. The rest is charge moved at each read, much of it on the drawn core's wiring.
 
 ## Noise
 
@@ -138,7 +139,7 @@ The noise bench takes the preamplifier at its DC operating point with the window
 
 ## Plots
 
-The first three plots are drawn by `doc/plots.py` (`make plots`) from the CI run of commit 7ebf8e0 on the schematic, and the layout picture by `layout/plot_layout.py` (`make png`) from the drawn core's GDS. The offset plot shows the magnitude of the input offset of each mismatch sample before trim and after calibration, and the read shows the second checkerboard read of the column bench at tt.
+The first three plots are drawn by `doc/plots.py` (`make plots`) from the CI run of the results table, on the drawn core, and the layout picture by `layout/plot_layout.py` (`make png`) from the drawn core's GDS. The offset plot shows the magnitude of the input offset of each mismatch sample before trim and after calibration, and the read shows the second checkerboard read of the column bench at tt.
 
 ![Offset before and after calibration](offset_trim.png)
 
@@ -152,7 +153,7 @@ The first three plots are drawn by `doc/plots.py` (`make plots`) from the CI run
 
 Every figure in the results table comes from a simulation in ngspice with the PDK's models, at the five corners of the table and with the mismatch samples that the specification asks for. Note the following limits.
 
-- The read path's rows are judged on the schematic, with junction areas and estimated wire loads. The sense core is drawn, and its extraction (wiring capacitance only, no wire resistance) passes its own decision row at tt, ss_cold and ff_hot, but the read path has not yet been signed off with the extraction in place, because it made the core benches too slow for CI and the column bench did not converge at ss_cold and sf_cold. The figures taken on the extraction before it was set aside are in the README. No other block is drawn.
+- The read path's rows are judged on the extracted layout of the sense core (wiring capacitance only, no wire resistance) in every bench that instantiates it, and on the schematics of the other blocks, with junction areas and estimated wire loads. No other block is drawn. The drawn core's wiring makes it slower than its schematic: its outputs settle with a time constant near 2 ns, so at sf_cold the preamplifier is not yet at its operating point when the latch samples it, and the offset, supply-ripple and common-mode rows miss there.
 - Mismatch is simulated on the sense core benches only (core_cal with 20 samples, core_psr with 5, at each corner). The column bench and the dac bench run without mismatch. The DAC's largest step over mismatch was run on the schematic only.
 - Noise is an estimate from `.noise`, as above. Transient simulations are noiseless, so a decision near balance is always repeatable in simulation, and the logic's majority vote is exercised with a model that gives disagreeing votes.
 - Antenna rules and metal density of the drawn core are not checked, and the core has no LEF view.
