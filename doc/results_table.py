@@ -52,7 +52,7 @@ def table(configs, runs, run_name):
     print(f"results_table: rows from {', '.join(configs)}")
     values = {}
     sources = {}
-    for run in runs:
+    for config, run in zip(configs, runs):
         path = Path(run) / "spec" / "values.csv"
         with path.open() as handle:
             for record in csv.DictReader(handle):
@@ -63,7 +63,7 @@ def table(configs, runs, run_name):
                 values.setdefault(record["row"], {}).setdefault(corner, []).append(
                     (float(record["value"]), where))
                 sources.setdefault(record["row"], set()).add(record["netlist"])
-        for row in rows_of_run(run, configs, runs):
+        for row in rows_of(config):
             if "figure" in row and drawn_core(run, row["figure"]):
                 sources[row["name"]] = {"layout (sense core)"}
         print(f"results_table: values from {path}")
@@ -108,11 +108,6 @@ def table(configs, runs, run_name):
                      + f" | {source} | {status} |")
     lines += ["", END]
     return "\n".join(lines)
-
-
-def rows_of_run(run, configs, runs):
-    """The [[spec]] rows of the configuration whose run folder this is"""
-    return rows_of(configs[runs.index(run)])
 
 
 def configs_rows(configs):
