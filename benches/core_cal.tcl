@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] lib corebench.tcl]
 
 set context [bench::context core_cal]
-set options [bench::options $argv {release_ns 4 resolution_mv 0.1}]
+set options [bench::options $argv {release_ns 0.2 resolution_mv 0.1}]
 set started [clock milliseconds]
 set temperature [dict get $context temp]
 # a mismatch sample, from the models' own switch in the run's header
@@ -41,9 +41,11 @@ if {[catch {
     bench::say "calibrated to code $code in [format %.1f [dict get $calibration cycles]] cycles after reset release"
 
     # scale the search to the coupling of the drive into the lines
+    # The two trials of the gain open the first search's window too.
     corebench::set_condition [expr {[dict get $options release_ns] * 1e-9}]
-    corebench::force_code 16
-    set gain [corebench::gain]
+    corebench::force_code $code
+    set opening 4e-3
+    set gain [corebench::gain 0.0 $opening]
     set resolution [expr {[dict get $options resolution_mv] * 1e-3 / $gain}]
     set width [expr {0.5e-3 / $gain}]
 
@@ -54,7 +56,7 @@ if {[catch {
     # the residual at the calibrated code, and the reference current there
     set residuals {}
     set reference {}
-    set result [code_trip $code 0.0 [expr {4 * $width}]]
+    set result [code_trip $code [expr {$opening / 2.0}] [expr {$opening / 2.0}]]
     set residual_drive [dict get $result drive]
     set current [corebench::last_value i(vreference_meter)]
     dict set residuals $temperature [expr {[dict get $result split] * 1e3}]

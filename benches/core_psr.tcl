@@ -3,9 +3,12 @@
 source [file join [file dirname [info script]] lib corebench.tcl]
 
 set context [bench::context core_psr]
-set options [bench::options $argv {release_ns 20 resolution_mv 0.1 common_mv -150}]
+set options [bench::options $argv {release_ns 5 quiet_release_ns 0.2 resolution_mv 0.1 common_mv -150}]
 set started [clock milliseconds]
 set release [expr {[dict get $options release_ns] * 1e-9}]
+# Trials without ripple start at rest, so their precharge is released early.
+# The ripple runs from the start of a trial, and the release waits for it.
+set quiet [expr {[dict get $options quiet_release_ns] * 1e-9}]
 set target [expr {[dict get $options common_mv] * 1e-3}]
 
 corebench::start $context core_psr.cir "* Sense core supply and common-mode rejection"
@@ -19,17 +22,20 @@ if {[catch {
     bench::say "calibrated to code $code in [format %.1f [dict get $calibration cycles]] cycles after reset release"
 
     # find the baseline at the calibrated code
-    corebench::set_condition $release
+    # The two trials of the gain open the baseline's window too.
+    corebench::set_condition $quiet
     corebench::force_code $code
-    set gain [corebench::gain]
+    set opening 4e-3
+    set gain [corebench::gain 0.0 $opening]
     set resolution [expr {[dict get $options resolution_mv] * 1e-3 / $gain}]
     set width [expr {0.5e-3 / $gain}]
-    set baseline [corebench::trip 0.0 [expr {4 * $width}] $resolution]
+    set baseline [corebench::trip [expr {$opening / 2.0}] [expr {$opening / 2.0}] $resolution]
     set baseline_mv [expr {[dict get $baseline split] * 1e3}]
-    set strobe [dict get [corebench::trial [dict get $baseline drive]] strobe]
+    set strobe [expr {[dict get [corebench::trial [dict get $baseline drive]] strobe] - $quiet + $release}]
     bench::say "baseline trip [format %.3f $baseline_mv] mV, strobe [format %.3f [expr {($strobe - $release) * 1e9}]] ns after release"
 
     # check that a falling ripple edge lands between release and strobe
+    corebench::set_condition $release
     set phases {0 90 180 270}
     set inside {}
     foreach phase $phases {
@@ -71,7 +77,7 @@ if {[catch {
     # corrections can leave it 2 mV off at the fast corners.
     set common [expr {$target / $gain}]
     for {set pass 0} {$pass < 6} {incr pass} {
-        corebench::set_condition $release {} $common
+        corebench::set_condition $quiet {} $common
         set level [dict get [corebench::trial [dict get $baseline drive]] common]
         bench::say "common step [format %.3f $common] V gives [format %.1f [expr {$level * 1e3}]] mV"
         if {abs($level - $target) < 2e-3} {

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] lib corebench.tcl]
 
 set context [bench::context dac]
-set options [bench::options $argv {release_ns 4 resolution_mv 0.05}]
+set options [bench::options $argv {release_ns 0.2 resolution_mv 0.05}]
 set started [clock milliseconds]
 
 # start the sense core with its logic

@@ -153,7 +153,7 @@ if {[file normalize $::argv0] ne [file normalize [info script]]} {
 }
 
 set context [bench::context model]
-set options [bench::options $argv {release_ns 4 resolution_mv 0.05 split_mv 60}]
+set options [bench::options $argv {release_ns 0.2 resolution_mv 0.05 split_mv 60}]
 set started [clock milliseconds]
 
 # start the sense core with its logic

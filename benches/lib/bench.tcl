@@ -496,6 +496,34 @@ proc bench::flat_device {schematic cell path} {
     }
 }
 
+# whether a parsed subcircuit holds only the kit's devices, as an extraction does
+proc bench::is_flat {cell} {
+    foreach words [dict get $cell lines] {
+        if {[string match -nocase x* [lindex $words 0]]} {
+            lassign [bench::instance_parts $words] nodes subcircuit
+            if {![string match -nocase sky130_fd_pr__* $subcircuit]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# simulator name of a net inside a cell instance, schematic or extracted
+# A net n inside instance xlat of the cell is xlat.n in the schematic and
+# xlat_n in a flat extraction of the cell.
+proc bench::inner_node {netlist cell prefix path} {
+    set cells [bench::subcircuits $netlist]
+    set key [string tolower $cell]
+    if {![dict exists $cells $key]} {
+        error "netlist: no subcircuit $cell in the simulated netlist"
+    }
+    if {[bench::is_flat [dict get $cells $key]]} {
+        return "$prefix.[string map {. _} [string tolower $path]]"
+    }
+    return "$prefix.[string tolower $path]"
+}
+
 # vectors of one device parameter of a cell, schematic or extracted
 # Returns pairs of vector and sign, the scale from their sum to the one
 # schematic device, and how bench::combine joins them. The sign marks a finger
@@ -509,15 +537,7 @@ proc bench::device_vectors {netlist schematic cell prefix path parameter} {
     }
     set device [bench::flat_device $schematic $cell $path]
     set model [dict get $device model]
-    set flat 1
-    foreach words [dict get $cells $key lines] {
-        if {[string match -nocase x* [lindex $words 0]]} {
-            lassign [bench::instance_parts $words] nodes subcircuit
-            if {![string match -nocase sky130_fd_pr__* $subcircuit]} {
-                set flat 0
-            }
-        }
-    }
+    set flat [bench::is_flat [dict get $cells $key]]
     set combine [expr {$parameter eq "id" ? "sum" : ($parameter eq "vds" ? "first" : "raw")}]
     if {!$flat} {
         return [dict create vectors [list [list "@m.$prefix.$path.m$model\[$parameter\]" 1]] scale 1.0 combine $combine]

@@ -22,8 +22,12 @@ namespace eval corebench {
     # 40% at ss_cold. The latch gets at least this long before the request falls.
     variable latch_time 2.5e-9
     variable window_extra 0.0
+    variable window_extra_limit 8e-9
     variable forced {}
-    variable code_switch 0.6e-9
+    variable holding 0
+    variable destroyed 0
+    variable thresholds {}
+    variable last_threshold {}
 }
 
 # sense cycle times for a given precharge release
@@ -39,7 +43,7 @@ proc corebench::timeline {release} {
 }
 
 # deck of the sense core with timer, bias, calsw, drivers and logic
-proc corebench::deck_body {context library saves} {
+proc corebench::deck_body {context library saves latch_nodes} {
     variable line_cap
     variable couple_cap
     set vdd [dict get $context vdd]
@@ -53,17 +57,32 @@ proc corebench::deck_body {context library saves} {
     append body "Acal \[rst_n clk q_d force c4 c3 c2 c1 c0\] \[t4 t3 t2 t1 t0 cal cal_rel cal_fire done\] sense_cal\n"
     append body "Aout \[t4 t3 t2 t1 t0 cal cal_rel cal_fire done\] \[t4_a t3_a t2_a t1_a t0_a cal_a rel_a fire_a done_a\] out_bridge\n\n"
 
-    append body "* Logic sources, changed between runs by alter\n"
-    append body "Vrst rst_s 0 PWL(0 0 1 0)\nRrst rst_s rst_a 50\n"
-    append body "Vclk clk_s 0 PULSE(0 $vdd 10n 100p 100p 9.9n 20n)\nRclk clk_s clk_a 50\n"
-    append body "Vforce force_s 0 DC $vdd\nRforce force_s force_a 50\n"
+    append body "* Bench hold of the logic outputs for the trials\n"
+    append body "* A held code stands at the trim drivers from the operating point on, so a\n"
+    append body "* trial starts on a settled DAC. d_cosim keeps its state between transients\n"
+    append body "* but sends no event for an output that does not change, so its bridged\n"
+    append body "* outputs can start a rerun at 0 whatever the logic holds.\n"
+    append body "Vhold hold 0 DC 0\n"
     foreach bit {4 3 2 1 0} {
-        append body "Vc$bit c${bit}_s 0 PWL(0 0 1 0)\nRc$bit c${bit}_s c${bit}_a 50\n"
+        append body "Vcode$bit code$bit 0 DC 0\n"
+        append body "Bmux$bit t${bit}_m 0 V=v(t${bit}_a)*(1-v(hold))+v(code$bit)*v(hold)\n"
+    }
+    foreach net {cal rel fire} {
+        append body "Bmux$net ${net}_m 0 V=v(${net}_a)*(1-v(hold))\n"
+    }
+    append body "\n"
+
+    append body "* Logic sources, reset and clock changed between runs by alter\n"
+    append body "Vrst rst_s 0 PWL(0 0 1 0)\nRrst rst_s rst_a 50\n"
+    append body "Vclk clk_s 0 PULSE(0 $vdd 1 100p 100p 9.9n 20n)\nRclk clk_s clk_a 50\n"
+    append body "Vforce force_s 0 DC 0\nRforce force_s force_a 50\n"
+    foreach bit {4 3 2 1 0} {
+        append body "Vc$bit c${bit}_s 0 DC 0\nRc$bit c${bit}_s c${bit}_a 50\n"
     }
 
     append body "\n* Supply, with a series ripple source\n"
     append body "Vsupply supply 0 PWL(0 $vdd 1 $vdd)\n"
-    append body "Vripple vdd supply PULSE(0 0 0 200p 200p 2.3n 5n)\n\n"
+    append body "Vripple vdd supply PWL(0 0 1 0)\n\n"
 
     append body "* Reference current from its own bench supply\n"
     append body "Vbench bench 0 $vdd\n"
@@ -74,11 +93,11 @@ proc corebench::deck_body {context library saves} {
 
     append body "* Control drivers, one per logic output\n"
     foreach bit {4 3 2 1 0} {
-        append body "Xdrv$bit t${bit}_a trim$bit trim${bit}_b vdd 0 ctldrv\n"
+        append body "Xdrv$bit t${bit}_m trim$bit trim${bit}_b vdd 0 ctldrv\n"
     }
-    append body "Xdrvcal cal_a cal_d cal_d_b vdd 0 ctldrv\n"
-    append body "Xdrvrel rel_a rel_d rel_d_b vdd 0 ctldrv\n"
-    append body "Xdrvfire fire_a fire_d fire_d_b vdd 0 ctldrv\n\n"
+    append body "Xdrvcal cal_m cal_d cal_d_b vdd 0 ctldrv\n"
+    append body "Xdrvrel rel_m rel_d rel_d_b vdd 0 ctldrv\n"
+    append body "Xdrvfire fire_m fire_d fire_d_b vdd 0 ctldrv\n\n"
 
     append body "* Sense cycle sources\n"
     append body "Vpre pre_s 0 PWL(0 0 1 0)\nRpre pre_s pre_b 50\n"
@@ -102,11 +121,14 @@ proc corebench::deck_body {context library saves} {
     append body "Xcalsw cal_d rel_d pre_en pre_en_b pre_b dl dlb vdd 0 calsw\n"
     append body "Xcore dl dlb trim4 trim3 trim2 trim1 trim0 cal_d pre_en pre_en_b en lclk vbn vbc vbp vbu vbs vop q qb vdd 0 sense_core\n\n"
 
+    append body "* Latch decision, the difference of its buffered nodes\n"
+    append body "Bdecision decision 0 V=v([lindex $latch_nodes 0])-v([lindex $latch_nodes 1])\n\n"
+
     append body "* A 100 GOhm shunt on every node lets the operating point converge after a\n"
     append body "* temperature change to -40 C, where the idle preamplifier nodes hang on leakage.\n"
     append body ".option klu rshunt=1e11\n"
-    append body ".save v(vdd) v(dl) v(dlb) v(lclk) v(en) v(q) v(qb) v(sae) v(pre_b) v(rst_a) v(done_a) v(cal_a)"
-    append body " v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) i(vreference_meter)"
+    append body ".save v(decision) v(vdd) v(dl) v(dlb) v(lclk) v(en) v(q) v(qb) v(sae) v(pre_b) v(rst_a) v(done_a) v(cal_a)"
+    append body " v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vreference_meter)"
     foreach item $saves {
         append body " $item"
     }
@@ -121,16 +143,48 @@ proc corebench::start {run_context file title {saves {}}} {
     variable condition
     set context $run_context
     set library [bench::cosim_library]
-    set saves [lsort -unique [concat $saves [corebench::op_saves]]]
-    set deck [bench::deck $context $file $title [corebench::deck_body $context $library $saves]]
+    set saves [lsort -unique [concat $saves [lsearch -all -inline -not -glob [corebench::op_saves] @*]]]
+    set handle [open [bench::setting netlist]]
+    set netlist [read $handle]
+    close $handle
+    set latch_nodes [lmap net {sa sb} {bench::inner_node $netlist sense_core xcore xlat.$net}]
+    set body [corebench::deck_body $context $library $saves $latch_nodes]
     bench::spiceinit $context
     cd [dict get $context dir]
-    if {[catch {spicepipe::start $deck} result]} {
-        bench::fail $result
+
+    # take every node's rest voltage once, as a starting guess for every later operating point
+    # Without it each trial's operating point took about 250 Newton
+    # iterations, about a quarter of the trial.
+    if {[catch {
+        set deck [bench::deck $context $file $title $body]
+        set chan [spicepipe::start $deck]
+        set nodesets [corebench::rest_voltages]
+        spicepipe::stop $chan
+        set deck [bench::deck $context $file $title "$body\n* Rest voltages of a first operating point\n$nodesets"]
+        set chan [spicepipe::start $deck]
+    } message]} {
+        bench::fail $message
     }
-    set chan $result
     dict set condition temperature [dict get $context temp]
     return $chan
+}
+
+# node voltages at rest with a code held, as .nodeset lines
+proc corebench::rest_voltages {} {
+    variable chan
+    corebench::force_code 16
+    spicepipe::run $chan "save all"
+    spicepipe::run $chan "op"
+    set lines {}
+    foreach line [spicepipe::send $chan "print all"] {
+        if {[regexp {^([a-z][\w.]*)\s+=\s+(\S+)$} $line -> node value] && [string is double -strict $value]} {
+            lappend lines ".nodeset v($node)=$value"
+        }
+    }
+    if {[llength $lines] < 20} {
+        error "corebench: the first operating point gave [llength $lines] node voltages"
+    }
+    return [join $lines \n]
 }
 
 proc corebench::stop {} {
@@ -156,33 +210,18 @@ proc corebench::pwl {points} {
     return "\[ [join $points { }] \]"
 }
 
-# hold a code by force
-# d_cosim keeps the model's state from the previous transient but sends no
-# output event for a bit that does not change, so on a rerun its bridged
-# outputs can stay at 0. The code inputs are therefore stepped 0, 31 and then
-# the code, which makes every trim output follow the same sequence in every
-# trial. The DAC keeps some charge from its code history, so that history
-# must not depend on the trial before. The drawn DAC's switch nodes take about
-# 4 ns to settle from these steps (with a release at 2 ns, what one code
-# changed on the outputs before EN still fell from 6.9 to 3.0 mV over the last
-# ns, against 2.1 mV settled, which it had reached 5 ns after the steps), so
-# the benches release precharge 4 ns into a trial, which puts EN 5 ns after
-# the steps, as a read finds a code that has stood still since calibration.
+# hold a code at the trim drivers for the following trials
 proc corebench::force_code {code} {
     variable context
     variable forced
-    variable code_switch
     set vdd [dict get $context vdd]
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "corebench: code '$code' is not 0 to 31"
     }
-    corebench::alter "@vforce\[dc\] = $vdd"
-    set full [expr {$code_switch / 2.0}]
+    variable holding 1
+    corebench::alter "@vhold\[dc\] = 1"
     foreach bit {4 3 2 1 0} {
-        set level [expr {(($code >> $bit) & 1) * $vdd}]
-        set points [list 0 0 $full 0 [expr {$full + 100e-12}] $vdd \
-            $code_switch $vdd [expr {$code_switch + 100e-12}] $level]
-        corebench::alter "@vc$bit\[pwl\] = [corebench::pwl $points]"
+        corebench::alter "@vcode$bit\[dc\] = [expr {(($code >> $bit) & 1) * $vdd}]"
     }
     set forced $code
 }
@@ -191,6 +230,27 @@ proc corebench::force_code {code} {
 proc corebench::ripple_levels {vdd} {
     set low [expr {min(max($vdd - 0.05, 1.62), 1.88)}]
     return [list [expr {$low - $vdd}] [expr {$low + 0.1 - $vdd}]]
+}
+
+# points of a square ripple with 200 ps edges whose rising edges are centred at centre + k periods
+# The ripple starts from its mean, so the operating point that a trial starts
+# from already sits at the mean supply. Started from the low level, the
+# supply would step up by half the ripple with the first edge, and the bias
+# nets would still be settling from that step in the window.
+proc corebench::ripple_points {low high centre stop} {
+    variable period
+    set points [list 0 [expr {($low + $high) / 2.0}]]
+    set first [expr {int(floor(-$centre / $period)) - 1}]
+    for {set k $first} {$centre + $k * $period - 100e-12 < $stop} {incr k} {
+        set rise [expr {$centre + $k * $period - 100e-12}]
+        foreach {offset level} [list 0 $low 200e-12 $high 2.5e-9 $high 2.7e-9 $low] {
+            set time [expr {$rise + $offset}]
+            if {$time > 1e-15} {
+                lappend points [format %.6g $time] $level
+            }
+        }
+    }
+    return $points
 }
 
 # set the sense cycle, ripple and common mode of the following trials
@@ -209,20 +269,17 @@ proc corebench::set_condition {release {ripple_phase {}} {common_mode 0.0}} {
     set sae_off [dict get $timing sae_off]
     corebench::alter "@vsupply\[pwl\] = [corebench::pwl [list 0 $vdd 1 $vdd]]"
     corebench::alter "@vrst\[pwl\] = [corebench::pwl {0 0 1 0}]"
+    corebench::alter "@vclk\[pulse\] = [corebench::pwl [list 0 $vdd 1 100p 100p 9.9n 20n]]"
     corebench::alter "@vpre\[pwl\] = [corebench::pwl [list 0 0 $release 0 [expr {$release + 100e-12}] $vdd]]"
     corebench::alter "@vsae\[pwl\] = [corebench::pwl [list 0 0 $sae 0 [expr {$sae + 100e-12}] $vdd $sae_off $vdd [expr {$sae_off + 100e-12}] 0]]"
 
     # centre the rising ripple edge phase/360 of a period after SAE
     if {$ripple_phase eq {}} {
-        corebench::alter "@vripple\[pulse\] = [corebench::pwl {0 0 0 200p 200p 2.3n 5n}]"
+        corebench::alter "@vripple\[pwl\] = [corebench::pwl {0 0 1 0}]"
     } else {
         lassign [corebench::ripple_levels $vdd] low high
         set centre [expr {$sae + 50e-12 + $ripple_phase / 360.0 * $period}]
-        set delay [expr {fmod($centre - 100e-12, $period)}]
-        if {$delay < 0} {
-            set delay [expr {$delay + $period}]
-        }
-        corebench::alter "@vripple\[pulse\] = [corebench::pwl [list $low $high $delay 200p 200p 2.3n 5n]]"
+        corebench::alter "@vripple\[pwl\] = [corebench::pwl [corebench::ripple_points $low $high $centre [expr {[dict get $timing stop] + $period}]]]"
     }
     return $timing
 }
@@ -255,7 +312,9 @@ proc corebench::falling_edges {ripple_phase from to} {
 # The truncation error sets the step through the window's fast edges. The
 # 50 ps limit acts on the settled parts before release and after the
 # decision, and took 40% of the points out of a trial against 20 ps.
-proc corebench::transient {stop {max_step 50e-12}} {
+# A transient given stop conditions ends at the first that is met, and
+# returns 1 then, or 0 once it reaches its stop time.
+proc corebench::transient {stop {max_step 50e-12} {conditions {}}} {
     variable chan
     variable condition
     variable trial_count
@@ -263,10 +322,41 @@ proc corebench::transient {stop {max_step 50e-12}} {
     if {[incr trial_count] > $trial_limit} {
         error "corebench: more than $trial_limit transients in one run"
     }
+    variable holding
+    variable destroyed
+    if {$holding} {
+        spicepipe::send $chan "destroy all"
+        set destroyed 1
+    }
+    foreach stop_condition $conditions {
+        spicepipe::run $chan "stop when $stop_condition"
+    }
 
-    # Old plots are kept, because destroying them loses the event data that
-    # d_cosim needs on the next run, and its outputs then never change.
-    set out [spicepipe::run $chan "tran 10p $stop 0 $max_step"]
+    # Old plots are dropped only while the bench holds the code, because
+    # destroying them loses the event data that d_cosim needs on the next
+    # run, and its outputs then never change. Every kept plot slows each
+    # measure that follows (to about 1 s a trial after 25 trials).
+    # ngspice reports a met condition as an interrupted analysis.
+    set out [spicepipe::send $chan "tran 10p $stop 0 $max_step"]
+    set met [llength [lsearch -all -regexp $out {condition met: stop}]]
+    if {$met} {
+        set out [lsearch -all -inline -not -regexp $out {Too many iterations without convergence|simulation interrupted}]
+    }
+    spicepipe::check "tran 10p $stop 0 $max_step" $out
+
+    # clear the stop conditions by number, since delete all would clear the saves too
+    set numbers {}
+    foreach line [spicepipe::send $chan status] {
+        if {[regexp {^\s*(\d+)\s+stop\s+when} $line -> number]} {
+            lappend numbers $number
+        }
+    }
+    if {[llength $numbers] != [llength $conditions]} {
+        error "corebench: [llength $numbers] stop conditions listed after the transient, [llength $conditions] set"
+    }
+    if {[llength $numbers]} {
+        spicepipe::run $chan "delete [join $numbers]"
+    }
     set temperature {}
     foreach line $out {
         regexp {Doing analysis at TEMP = (\S+)} $line -> temperature
@@ -278,10 +368,11 @@ proc corebench::transient {stop {max_step 50e-12}} {
         error "corebench: the transient ran at $temperature C, not [dict get $condition temperature] C"
     }
     set last [spicepipe::value $chan "time\[length(time)-1\]"]
-    if {$last < $stop * 0.999} {
+    if {!$met && $last < $stop * 0.999} {
         error "corebench: transient stopped at $last s of $stop s"
     }
     variable last_condition $condition
+    return [expr {$met > 0}]
 }
 
 # a value at the release from the last transient, which must have run under
@@ -310,25 +401,38 @@ proc corebench::trial {drive {fresh 0}} {
         return [dict get $trials $key]
     }
     set common [dict get $condition common]
+    set half [expr {[dict get $context vdd] / 2.0}]
     corebench::alter "@vsetp\[dc\] = [expr {$common + $drive / 2.0}]"
     corebench::alter "@vsetn\[dc\] = [expr {$common - $drive / 2.0}]"
-    corebench::transient [dict get $timing stop]
 
-    # read the lines at the strobe
-    set half [expr {[dict get $context vdd] / 2.0}]
+    # run until one buffered latch node stands half a supply over the other
+    set decided [corebench::transient [dict get $timing stop] 50e-12 \
+        [list "v(decision) > $half" "v(decision) < -$half"]]
     set sae [dict get $timing sae]
     set strobe [spicepipe::measure $chan strobe "WHEN v(lclk)=$half RISE=1 FROM=$sae"]
 
-    # give a late strobe a longer request, for this trial and all later ones
-    variable latch_time
-    variable window_extra
-    set late [expr {$strobe + $latch_time - [dict get $timing sae_off]}]
-    if {$late > 0} {
-        set window_extra [expr {$window_extra + ceil($late / 1e-9) * 1e-9}]
-        bench::say "strobe [format %.2f [expr {($strobe - [dict get $timing sae]) * 1e9}]] ns after the request, which now stays high [format %.1f [expr {5 + $window_extra * 1e9}]] ns"
+    # give an undecided trial a longer request, for this trial and all later ones
+    # The latch resets when the request falls. A late strobe leaves it too
+    # little time, and a search drives it near its metastable point on
+    # purpose, where it can take several ns at the cold corners. A trial that
+    # decides ends at its decision, so the longer request costs only the
+    # trials that need it.
+    if {!$decided} {
+        variable latch_time
+        variable window_extra
+        variable window_extra_limit
+        set late [expr {$strobe + $latch_time - [dict get $timing sae_off]}]
+        set extra [expr {$window_extra + max(1e-9, ceil($late / 1e-9) * 1e-9)}]
+        if {$extra > $window_extra_limit} {
+            error "corebench: latch unresolved at drive $drive, [format %.2f [expr {([dict get $timing stop] - $strobe) * 1e9}]] ns after the strobe"
+        }
+        set window_extra $extra
+        bench::say "no decision at drive [format %.4g $drive] with the strobe [format %.2f [expr {($strobe - $sae) * 1e9}]] ns after the request, which now stays high [format %.1f [expr {5 + $window_extra * 1e9}]] ns"
         corebench::set_condition [dict get $condition release] [dict get $condition phase] [dict get $condition common]
         return [corebench::trial $drive 1]
     }
+    set decided_at [spicepipe::value $chan "time\[length(time)-1\]"]
+    set decision [expr {[spicepipe::value $chan "v(decision)\[length(time)-1\]"] > 0 ? 1 : 0}]
 
     # the latch samples the preamplifier as LCLK starts to rise, before its kickback
     set onset [spicepipe::measure $chan onset "WHEN v(lclk)=[expr {0.1 * [dict get $context vdd]}] RISE=1 FROM=$sae"]
@@ -336,38 +440,25 @@ proc corebench::trial {drive {fresh 0}} {
     set line_n [spicepipe::measure $chan line_n "FIND v(dlb) AT=$strobe"]
     set precharge [spicepipe::measure $chan precharge "FIND v(dl) AT=[dict get $timing release]"]
     set open [spicepipe::measure $chan open "WHEN v(en)=$half RISE=1 FROM=$sae"]
+    set output [expr {[spicepipe::measure $chan out_p "FIND v(xcore.outp) AT=$onset"] \
+        - [spicepipe::measure $chan out_n "FIND v(xcore.outn) AT=$onset"]}]
 
     # common mode of the lines as the window opens and at the strobe
     set at_open [expr {([spicepipe::measure $chan open_p "FIND v(dl) AT=$open"] + [spicepipe::measure $chan open_n "FIND v(dlb) AT=$open"]) / 2.0}]
     set common [expr {($line_p + $line_n) / 2.0 - $precharge}]
 
-    # check the code the logic delivered
+    # check the code on the trim lines
     set code 0
     foreach bit {4 3 2 1 0} {
-        set level [spicepipe::measure $chan trim_level "FIND v(t${bit}_a) AT=$strobe"]
+        set level [spicepipe::measure $chan trim_level "FIND v(trim$bit) AT=$strobe"]
         set code [expr {$code | (($level > $half) << $bit)}]
     }
     if {$code != $forced} {
-        error "corebench: the logic gave code $code at the strobe, $forced was forced"
+        error "corebench: the trim lines held code $code at the strobe, $forced was forced"
     }
 
-    # read the decision once the window has closed
-    set at [expr {[dict get $timing stop] - 50e-12}]
-    set q [spicepipe::measure $chan q_end "FIND v(q) AT=$at"]
-    set qb [spicepipe::measure $chan qb_end "FIND v(qb) AT=$at"]
-    # take a decision still resolving at the window's end by its sign
-    # A trip search drives the latch at its metastable point on purpose. The
-    # drawn latch at sf_cold can still be resolving when SAE falls there, with
-    # Q and QB apart but not yet at the rails. Only outputs that stay together
-    # are no decision at all.
-    if {abs($q - $qb) < 0.1} {
-        error "corebench: latch unresolved at drive $drive (Q $q V, QB $qb V)"
-    }
-    if {abs($q - $qb) < $half} {
-        bench::say "latch still resolving at the window's end at drive [format %.4g $drive] (Q [format %.3f $q] V, QB [format %.3f $qb] V), taken by its sign"
-    }
-    set result [dict create split [expr {$line_p - $line_n}] decision [expr {$q > $qb ? 1 : 0}] \
-        strobe $strobe onset $onset open $open common $common precharge $precharge \
+    set result [dict create split [expr {$line_p - $line_n}] decision $decision output $output \
+        strobe $strobe onset $onset open $open decided $decided_at common $common precharge $precharge \
         drop [expr {$at_open - ($line_p + $line_n) / 2.0}]]
     dict set trials $key $result
     return $result
@@ -378,57 +469,136 @@ proc corebench::decide {drive} {
 }
 
 # measure device quantities at the strobe of a fresh trial, as LCLK starts to rise
+# Device quantities are saved for this trial alone, since saving them at
+# every point of every trial costs about 5 % of a trial.
 proc corebench::probe {drive expressions} {
     variable chan
+    foreach vector [lsearch -all -inline -glob $expressions @*] {
+        spicepipe::run $chan "save $vector"
+    }
     set result [corebench::trial $drive 1]
     set strobe [dict get $result onset]
     set values {}
     foreach expression $expressions {
         lappend values [spicepipe::measure $chan probe "FIND $expression AT=$strobe"]
     }
+    set numbers {}
+    foreach line [spicepipe::send $chan status] {
+        if {[regexp {^\s*(\d+)\s+save\s+@} $line -> number]} {
+            lappend numbers $number
+        }
+    }
+    if {[llength $numbers]} {
+        spicepipe::run $chan "delete [join $numbers]"
+    }
     return $values
 }
 
 # trip point as the split at the strobe, between the closest trials on either side
+# Once one search has run under a condition, the preamplifier output at
+# which the latch tripped there, and its slope against the drive, turn one
+# trial at the guess into a guess within about a resolution, and the window
+# starts that narrow. Under a new condition (another temperature, ripple
+# phase or common mode) the last condition's threshold gives a rougher
+# guess. The trip point still lies between two decisions of opposite sign
+# no more than a resolution apart.
 proc corebench::trip {guess width resolution {maximum 0.6}} {
     variable forced
     variable condition
     variable trials
-    set window [search::bracket corebench::decide $guess $width $maximum]
+    variable thresholds
+    variable last_threshold
+    set known {}
+    if {[dict exists $thresholds $condition]} {
+        set known [dict get $thresholds $condition]
+        set start [expr {0.45 * $resolution}]
+    } elseif {$last_threshold ne {}} {
+        set known $last_threshold
+        set start [expr {2.0 * $resolution}]
+    }
+    if {$known ne {}} {
+        lassign $known level slope
+        set first [corebench::trial $guess]
+        set guess [expr {$guess + ($level - [dict get $first output]) / $slope}]
+        set width $start
+    }
+    set window [search::step_out corebench::decide $guess $width $maximum]
     set drive [search::trip corebench::decide {*}$window $resolution 20]
+
+    # closest trials on either side, and the output against the drive inside the window
+    lassign $window low high
     set below {}
     set above {}
+    set points {}
     dict for {key result} $trials {
         lassign $key trial_code trial_condition trial_drive
         if {$trial_code != $forced || $trial_condition ne $condition} {
             continue
         }
+        if {$trial_drive >= $low && $trial_drive <= $high} {
+            lappend points [list $trial_drive [dict get $result output]]
+        }
         if {[dict get $result decision] == 0} {
-            if {$below eq {} || $trial_drive > [lindex $below 0]} {
-                set below [list $trial_drive [dict get $result split]]
+            if {$below eq {} || $trial_drive > [dict get $below drive]} {
+                set below [dict replace $result drive $trial_drive]
             }
-        } elseif {$above eq {} || $trial_drive < [lindex $above 0]} {
-            set above [list $trial_drive [dict get $result split]]
+        } elseif {$above eq {} || $trial_drive < [dict get $above drive]} {
+            set above [dict replace $result drive $trial_drive]
         }
     }
-    if {$below eq {} || $above eq {} || [lindex $below 0] > [lindex $above 0]} {
+    if {$below eq {} || $above eq {} || [dict get $below drive] > [dict get $above drive]} {
         error "corebench: trials around drive $drive are not monotonic"
     }
-    return [dict create drive $drive split [expr {([lindex $below 1] + [lindex $above 1]) / 2.0}]]
+    # a slope from a narrow window is mostly the simulator's noise, so the last wide one stands
+    set slope [corebench::slope $points]
+    if {[llength $points] < 3 || $high - $low < 4 * $resolution || !($slope > 0)} {
+        set slope [expr {[dict exists $thresholds $condition] ? [lindex [dict get $thresholds $condition] 1] : 0.0}]
+    }
+    if {$slope > 0} {
+        set last_threshold [list [expr {([dict get $below output] + [dict get $above output]) / 2.0}] $slope]
+        dict set thresholds $condition $last_threshold
+    }
+    return [dict create drive $drive split [expr {([dict get $below split] + [dict get $above split]) / 2.0}]]
+}
+
+# least-squares slope of y against x over pairs, or 0 where x does not vary
+proc corebench::slope {points} {
+    set count [llength $points]
+    if {$count < 2} {
+        return 0.0
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach point $points {
+        lassign $point x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set cross 0.0
+    set square 0.0
+    foreach point $points {
+        lassign $point x y
+        set cross [expr {$cross + ($x - $mean_x) * ($y - $mean_y)}]
+        set square [expr {$square + ($x - $mean_x) ** 2}]
+    }
+    if {$square <= 0} {
+        return 0.0
+    }
+    return [expr {$cross / $square}]
 }
 
 # split per volt of differential drive, from two trials
-proc corebench::gain {} {
-    set low [dict get [corebench::trial -0.1] split]
-    set high [dict get [corebench::trial 0.1] split]
-    set gain [expr {($high - $low) / 0.2}]
+proc corebench::gain {{low -0.1} {high 0.1}} {
+    set gain [expr {([dict get [corebench::trial $high] split] - [dict get [corebench::trial $low] split]) / ($high - $low)}]
     if {!($gain > 0.05 && $gain < 1.0)} {
         error "corebench: drive gain $gain is out of range, the lines do not follow the drive"
     }
     return $gain
 }
 
-# calibrate from the supply ramp with force low, returning the code
+# calibrate from the supply ramp, returning the code
 proc corebench::calibrate {} {
     variable chan
     variable context
@@ -441,22 +611,28 @@ proc corebench::calibrate {} {
     set stop [expr {$release + 40 * 20e-9}]
     corebench::alter "@vsupply\[pwl\] = [corebench::pwl [list 0 0 $ramp $vdd]]"
     corebench::alter "@vrst\[pwl\] = [corebench::pwl [list 0 0 $release 0 [expr {$release + 100e-12}] $vdd]]"
-    corebench::alter "@vforce\[dc\] = 0"
+    corebench::alter "@vclk\[pulse\] = [corebench::pwl [list 0 $vdd [expr {$release - 10e-9}] 100p 100p 9.9n 20n]]"
+    variable holding 0
+    variable destroyed
+    if {$destroyed} {
+        error "corebench: calibration after trials that dropped the logic's event data"
+    }
+    corebench::alter "@vhold\[dc\] = 0"
     corebench::alter "@vpre\[pwl\] = [corebench::pwl {0 0 1 0}]"
     corebench::alter "@vsae\[pwl\] = [corebench::pwl {0 0 1 0}]"
-    corebench::alter "@vripple\[pulse\] = [corebench::pwl {0 0 0 200p 200p 2.3n 5n}]"
+    corebench::alter "@vripple\[pwl\] = [corebench::pwl {0 0 1 0}]"
     corebench::alter "@vsetp\[dc\] = 0"
     corebench::alter "@vsetn\[dc\] = 0"
-    foreach bit {4 3 2 1 0} {
-        corebench::alter "@vc$bit\[pwl\] = [corebench::pwl {0 0 1 0}]"
-    }
-    corebench::transient $stop 500e-12
 
+    # run until done rises, one cycle after the code took its last bit
     set half [expr {$vdd / 2.0}]
+    if {![corebench::transient $stop 5e-9 [list "v(done_a) > $half"]]} {
+        error "corebench: calibration not done [expr {round(($stop - $release) / 20e-9)}] cycles after reset release"
+    }
     set done [spicepipe::measure $chan t_done "WHEN v(done_a)=$half RISE=1 FROM=$release"]
     set code 0
     foreach bit {4 3 2 1 0} {
-        set level [spicepipe::measure $chan trim_end "FIND v(t${bit}_a) AT=[expr {$stop - 1e-9}]"]
+        set level [spicepipe::value $chan "v(t${bit}_a)\[length(time)-1\]"]
         set code [expr {$code | (($level > $half) << $bit)}]
     }
     set cycles [expr {($done - $release) / 20e-9}]

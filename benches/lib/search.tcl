@@ -55,6 +55,39 @@ proc search::bracket {decide guess width maximum} {
     return [list $lo $hi]
 }
 
+# step a window out from a guess until a rising decision differs at its ends
+# Once both ends agree, the side of the trip point is known, so only the end
+# that moves needs a new decision, and the step doubles each time.
+proc search::step_out {decide guess width maximum} {
+    if {!($width > 0)} {
+        error "search: bad width $width"
+    }
+    set lo [expr {$guess - $width}]
+    set hi [expr {$guess + $width}]
+    set at_lo [search::ask $decide $lo]
+    set at_hi [search::ask $decide $hi]
+    set step [expr {2.0 * $width}]
+    while {$at_lo == $at_hi} {
+        if {$at_lo} {
+            set hi $lo
+            set lo [expr {$lo - $step}]
+            set at_lo [search::ask $decide $lo]
+        } else {
+            set lo $hi
+            set hi [expr {$hi + $step}]
+            set at_hi [search::ask $decide $hi]
+        }
+        if {max($guess - $lo, $hi - $guess) > $maximum} {
+            error "search: no trip point within $maximum of $guess"
+        }
+        set step [expr {$step * 2.0}]
+    }
+    if {$at_lo > $at_hi} {
+        error "search: the decision falls from $lo to $hi, it must rise"
+    }
+    return [list $lo $hi]
+}
+
 # the value of largest magnitude, sign kept
 proc search::worst {values} {
     if {[llength $values] == 0} {

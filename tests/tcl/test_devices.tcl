@@ -57,6 +57,11 @@ harness::near "vds of a straight first finger" [bench::combine $found {0.4 -0.4 
 set found [bench::device_vectors $extracted $schematic core xdut xa.xm1 vdsat]
 harness::near "vdsat as given" [bench::combine $found {0.2 0.2 0.2 0.2}] 0.2 1e-12
 
+# inner nets by hierarchy in the schematic and by flat name in an extraction
+harness::check "inner net of a schematic" [expr {[bench::inner_node $schematic core xdut xa.s] eq {xdut.xa.s}}]
+harness::check "inner net of an extraction" [expr {[bench::inner_node $extracted core xdut xa.s] eq {xdut.xa_s}}]
+harness::raises "refuse a cell the netlist lacks" {bench::inner_node $extracted amp xdut xa.s} {no subcircuit amp}
+
 # parameters with suffixes, and garbled ones
 harness::near "width in micrometres" [bench::parameter {X0 a b c d m w=1.5 l=2} w] 1.5 1e-12
 harness::near "suffix u" [bench::parameter {X0 a b c d m w=2u} w] 2e-6 1e-18

@@ -35,6 +35,20 @@ harness::check "bracket widens by doubling" [expr {abs(($high - $low) - 0.8) < 1
 harness::raises "bracket stops at its maximum" {search::bracket {rising 5.0} 0.0 0.05 1.0} {no trip point within}
 harness::raises "bracket refuses a garbled decision" {search::bracket garbled 0.5 0.2 2.0} {not 0 or 1}
 
+# step out from a guess on either side of the trip point
+set ::calls 0
+lassign [search::step_out counted 0.0 0.01 2.0] low high
+harness::check "step out holds a trip point above the guess" [expr {$low < 0.3 && $high >= 0.3}] "($low $high)"
+harness::check "step out takes one decision a step" [expr {$::calls <= 6}] "($::calls calls)"
+lassign [search::step_out {rising -0.7} 0.1 0.01 2.0] low high
+harness::check "step out holds a trip point below the guess" [expr {$low < -0.7 && $high >= -0.7}] "($low $high)"
+lassign [search::step_out {rising 0.3} 0.3 0.01 2.0] low high
+harness::check "step out keeps a window that holds the trip point" [expr {abs($low - 0.29) < 1e-12 && abs($high - 0.31) < 1e-12}] "($low $high)"
+harness::raises "step out stops at its maximum" {search::step_out {rising 5.0} 0.0 0.05 1.0} {no trip point within}
+harness::raises "step out refuses a falling decision" {search::step_out {falling 0.3} 0.3 0.05 1.0} {must rise}
+harness::raises "step out refuses a garbled decision" {search::step_out garbled 0.5 0.2 2.0} {not 0 or 1}
+harness::raises "step out refuses a zero width" {search::step_out {rising 0.3} 0.0 0.0 1.0} {bad width}
+
 # worst by magnitude, both orders
 harness::check "worst negative last" [expr {[search::worst {2.0 -5.0}] == -5.0}]
 harness::check "worst negative first" [expr {[search::worst {-5.0 2.0}] == -5.0}]
