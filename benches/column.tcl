@@ -142,21 +142,26 @@ proc write_cycle {plan t column row value} {
     step $plan pre_b [expr {$t + 5.5}] 0
 }
 
-# initial state of every cell, the load pattern with the first rows of column 0 written
-# With the supply at zero, a 0.1 V imbalance decides how each cell powers up.
-# A powered cell is set by q alone, and only q is set, because each .ic costs
-# time at every iteration of the operating point.
-proc cell_ics {powered {written 0}} {
+# initial state of every cell, the load pattern
+# Each .ic costs ngspice a pass over every node at each iteration of the
+# operating point, so only one node of a cell is set. With the supply at zero,
+# the node raised to 0.1 V decides how the cell powers up, and the other one
+# settles at 0 V by itself. A powered cell is set by q alone. A .nodeset on q
+# would be faster but unsafe, because gmin stepping then left half the cells
+# near 0.8 V.
+proc cell_ics {powered} {
     global vdd
     set lines {}
     for {set column 0} {$column < 16} {incr column} {
         for {set row 0} {$row < 16} {incr row} {
-            set value [expr {$column == 0 && $row < $written ? [data $row] : [load_data $row]}]
-            set q v(xdut.xc$column.x$row.q)
+            set value [load_data $row]
+            set cell xdut.xc$column.x$row
             if {$powered} {
-                lappend lines ".ic $q=[expr {$value * $vdd}]"
+                lappend lines ".ic v($cell.q)=[expr {$value * $vdd}]"
+            } elseif {$value} {
+                lappend lines ".ic v($cell.q)=0.1"
             } else {
-                lappend lines ".ic $q=[expr {$value * 0.1}] v(xdut.xc$column.x$row.qb)=[expr {(1 - $value) * 0.1}]"
+                lappend lines ".ic v($cell.qb)=0.1"
             }
         }
     }
@@ -411,10 +416,35 @@ for {set c 0} {$c < 16} {incr c} {
     lappend flip_sources "Bflips$c flips$c 0 V=[join $terms +]"
 }
 
+# elements of each group, by instance path in read_path
+set groups [dict create drivers {} precharge {xcs} sense {xsc} timer {xtimer} bias {xbias} rest {xwr}]
+for {set r 0} {$r < 16} {incr r} { dict lappend groups drivers xwl$r }
+dict lappend groups drivers xdpre xdwe xdd xdcal xdrel xdfire
+foreach b {4 3 2 1 0} { dict lappend groups drivers xdt$b }
+for {set c 0} {$c < 16} {incr c} {
+    dict lappend groups drivers xdsel$c
+    dict lappend groups precharge xc$c.xpre
+    dict lappend groups rest xm$c
+    for {set r 0} {$r < 16} {incr r} { dict lappend groups rest xc$c.x$r }
+}
+set handle [open [dict get $context netlist]]
+set cell_text [read $handle]
+close $handle
+if {[catch {bench::metered_netlist "$cell_text\n$upper_text" read_path VDD $groups} metered]} {
+    bench::fail $metered
+}
+
+# Run the copy in which each block group has its own supply, so the main run
+# also gives the supply breakdown. A separate breakdown run from an operating
+# point took 329 s at tt, longer than a third of the main run.
 set library [bench::cosim_library]
 upvar #0 main_steps steps
-set body [list [dut_text "PWL(0 0 ${ramp}n 1.2)"]]
+set supplies [lmap group [dict keys $groups] {string cat vdd_$group}]
+set body [list [dict get $metered text] [dut_text "PWL(0 0 ${ramp}n 1.2)" [dict get $metered name] $supplies]]
 lappend body "Vdd vdd_s 0 PWL(0 0 ${ramp}n {vdd})" "Rdd vdd_s vdd 0.1"
+foreach group [dict keys $groups] {
+    lappend body "Vmeter_$group vdd vdd_$group 0"
+}
 
 # Column 0 stays selected with PRE_B high from reset release until done, so
 # every decision sees the line capacitance of a read. The window adds to the
@@ -454,9 +484,7 @@ set saves {v(q) v(sae) v(xdut.dl) v(xdut.dlb) v(xdut.en) v(xdut.lclk) v(rst_a) v
 lappend saves v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 for {set r 0} {$r < $rows} {incr r} { lappend saves v(xdut.wl$r) }
 for {set c 0} {$c < 16} {incr c} { lappend saves v(flips$c) }
-set handle [open [dict get $context netlist]]
-set cell_text [read $handle]
-close $handle
+foreach group [dict keys $groups] { lappend saves i(vmeter_$group) }
 set schematic [bench::schematic_text {sense_core preamp trimdac latch}]
 set load_vectors [bench::device_vectors $cell_text $schematic sense_core xdut.xsc xpre.xl1 id]
 set pair_vds [bench::device_vectors $cell_text $schematic sense_core xdut.xsc xpre.xmp1 vds]
@@ -609,6 +637,24 @@ if {[dict get $context base] eq "tt"} {
     close $handle
     bench::say "wrote read_wave.csv, read 2 from [format %.2f [expr {$t0 * 1e9}]] ns"
 }
+
+# supply current by block group, over the checkerboard reads
+set breakdown [dict get $options breakdown]
+set shares {}
+if {$breakdown eq "all" || ($breakdown eq "tt" && [dict get $context base] eq "tt")} {
+    set sum 0.0
+    foreach group [dict keys $groups] {
+        set current [expr {1e6 * [measure idd_$group "avg i(vmeter_$group) from=[lindex $idd_window 0]n to=[lindex $idd_window 1]n"]}]
+        dict set shares $group $current
+        set sum [expr {$sum + $current}]
+    }
+    bench::say "groups add up to [format %.2f $sum] uA, idd_ua [format %.2f $idd] uA"
+
+    # Every element on VDD belongs to one group, so the groups must add up to idd_ua.
+    if {abs($sum - $idd) > 0.01 * abs($idd)} {
+        bench::fail "the groups add up to [format %.2f $sum] uA, not within 1 % of idd_ua [format %.2f $idd] uA"
+    }
+}
 spicepipe::stop $spice
 
 bench::say "read errors $read_errors, flipped cells $flips"
@@ -628,89 +674,6 @@ bench::figure pair_margin_mv [expr {($pair_vds - $pair_vdsat) * 1000}]
 bench::figure en_delay_ns $en_delay
 bench::figure strobe_delay_ns [dict get $timing strobe_delay]
 
-# ---------------------------------------------------------------------------
-# supply current by block group, over the checkerboard reads
-# ---------------------------------------------------------------------------
-
-set breakdown [dict get $options breakdown]
-if {$breakdown eq "none" || ($breakdown eq "tt" && [dict get $context base] ne "tt")} {
-    exit 0
-}
-
-# elements of each group, by instance path in read_path
-set groups [dict create drivers {} precharge {xcs} sense {xsc} timer {xtimer} bias {xbias} rest {xwr}]
-for {set r 0} {$r < 16} {incr r} { dict lappend groups drivers xwl$r }
-dict lappend groups drivers xdpre xdwe xdd xdcal xdrel xdfire
-foreach b {4 3 2 1 0} { dict lappend groups drivers xdt$b }
-for {set c 0} {$c < 16} {incr c} {
-    dict lappend groups drivers xdsel$c
-    dict lappend groups precharge xc$c.xpre
-    dict lappend groups rest xm$c
-    for {set r 0} {$r < 16} {incr r} { dict lappend groups rest xc$c.x$r }
-}
-set netlist "$cell_text\n$upper_text"
-if {[catch {bench::metered_netlist $netlist read_path VDD $groups} metered]} {
-    bench::fail $metered
-}
-
-# The copy starts from its operating point, with the cells in the written
-# pattern and the trim at the calibrated code. The last checkerboard write
-# comes first, so the reads see the same history as in the main run.
-plan_clear breakdown_steps
-set last [expr {$rows - 1}]
-write_cycle breakdown_steps 10.0 0 $last [data $last]
-set window_start [expr {10.0 + $cycle}]
-set window_stop $window_start
-for {set r 0} {$r < $rows} {incr r} {
-    read_cycle breakdown_steps $window_stop 0 $r $width
-    set window_stop [expr {$window_stop + $cycle}]
-}
-
-set supplies [lmap group [dict keys $groups] {string cat vdd_$group}]
-set body [list [dict get $metered text] [dut_text 1.2 [dict get $metered name] $supplies]]
-lappend body "Vdd vdd_s 0 {vdd}" "Rdd vdd_s vdd 0.1"
-foreach group [dict keys $groups] {
-    lappend body "Vmeter_$group vdd vdd_$group 0"
-}
-upvar #0 breakdown_steps planned
-foreach signal [lsort [array names planned]] {
-    lappend body [pwl $signal $signal $planned($signal)]
-}
-foreach b {4 3 2 1 0} {
-    lappend body "Vtrim$b trim$b 0 [expr {(($code >> $b) & 1) * $vdd}]"
-}
-lappend body "Vcal cal 0 0" "Vcal_rel cal_rel 0 0" "Vfire cal_fire 0 0" [cell_ics 1 $rows]
-
-# trtol as in the main run, see the width deck
-lappend body ".save i(vdd) [join [lmap group [dict keys $groups] {string cat i(vmeter_$group)}] { }]" ".option klu trtol=1 $shunt"
-set deck [bench::deck $context breakdown.sp "Column bench, supply current by block group" [join [concat $upper_includes $body] \n]]
-
-bench::say "supply breakdown run, [format %.0f $window_stop] ns"
-set started [clock milliseconds]
-if {[catch {
-    set spice [spicepipe::start $deck]
-    spicepipe::run $spice "tran 10p ${window_stop}n 0 ${max_step}n"
-} result]} {
-    bench::fail "supply breakdown run failed: $result"
-}
-bench::say "supply breakdown run took [expr {([clock milliseconds] - $started) / 1000}] s"
-
-set sum 0.0
-set shares {}
-foreach group [dict keys $groups] {
-    set current [expr {1e6 * [measure idd_$group "avg i(vmeter_$group) from=${window_start}n to=${window_stop}n"]}]
-    dict set shares $group $current
-    set sum [expr {$sum + $current}]
-}
-set total [expr {-1e6 * [measure idd_total "avg i(vdd) from=${window_start}n to=${window_stop}n"]}]
-spicepipe::stop $spice
-bench::say "groups add up to [format %.2f $sum] uA, [format %.2f $total] uA in this run, idd_ua [format %.2f $idd] uA"
-
-# The copy carries the same circuit and reads, so its groups must add up to
-# the current of the main run.
-if {abs($sum - $idd) > 0.01 * abs($idd)} {
-    bench::fail "the groups add up to [format %.2f $sum] uA, not within 1 % of idd_ua [format %.2f $idd] uA"
-}
 dict for {group current} $shares {
     bench::figure idd_${group}_ua $current
 }
