@@ -14,14 +14,19 @@ SMOKE_TRIM := 11
 SMOKE_CYCLES := 23
 SMOKE_RELEASES := 5
 
-.PHONY: logic test-logic test-benches signoff test clean dac-mismatch crossings logic-bench flow plots model-mc layout png datasheet
+.PHONY: column logic test-logic test-benches signoff test clean dac-mismatch crossings logic-bench flow plots model-mc layout png datasheet
 
 logic: $(LOGIC_LIB)
 
 LAYOUT_GDS := $(BUILD)/gds/sense_core.gds
 PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 
 layout: $(LAYOUT_GDS)
+
+# Build the logic and the drawn core, then run the column bench at the typical corner
+column: logic layout
+	signoff sim signoff/read_path.toml column --corner tt
 
 # Draw the sense core with Magic's device generators
 $(LAYOUT_GDS): layout/sense_core.tcl

@@ -280,3 +280,33 @@ finding came with a failing case from the first build's benches.
      - The column bench takes larger steps through the ramp and
        calibration.
      - CI time in the README.
+
+Third review, after the drawn core
+----------------------------------
+
+The drawn core's netlists, extraction and runs were reviewed with a scratch
+operating-point deck of the bias over 20 mismatch samples. The findings on
+the bias, the window and the drawing (R27 to R34, R36 and R37) are taken up
+with the ratio-matched bias and the redrawn core, and no test covers them
+yet. This table holds the finding already fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 7 22 19
+
+   * - Ref
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - CI ran past the landing's limit.
+     - A clean clone of commit 4aea77b spent 7,365 s in the read-path rows
+       alone, the dac bench ran out of its 30 minutes at two corners, and
+       the DAC fault reran the dac bench at five corners.
+     - serious
+     - Core trials start from a settled code and end at the latch decision,
+       searches start from the latch threshold of the last search, old plots
+       are dropped, and the DAC fault is aimed at the model bench.
+     - CI time and each bench's CPU minutes in the README.

@@ -272,6 +272,52 @@ still since calibration, so the core benches now release precharge 4 ns into
 each trial instead of 2, which puts EN 5 ns after the steps, where a trial
 released at 5 ns had shown the settled value 1 ns before EN.
 
+Trials that carried the code steps
+----------------------------------
+The 5 ns settle above still left a history in every trial. The steps of the
+trim lines held VBP 6 mV above its settled value at the strobe (0.6728 V
+against 0.6676 V, core_op at tt on commit 4aea77b), and the higher VBP took
+current from the auxiliary sources and gave it to the loads. The window rows
+at tt read 2.5 % and 2.0 mV for that reason alone. A trial now starts from an
+operating point with the code already on the trim drivers, which a bench
+source holds in place of the logic's bridged outputs, so the DAC is settled
+when the precharge is released. The same trial then reads 9.4 % and 11.9 mV
+(core_cal without mismatch at tt on the working tree after commit 4aea77b),
+still inside the rows' limits there, and the trip points moved by 0.1 to
+0.17 mV, see the README's comparison of the benches before and after.
+
+Latch slow to leave its balanced state at ss_cold (open)
+--------------------------------------------------------
+A core trial now ends once one of the latch's buffered nodes SA and SB stands
+half a supply above the other, and a trial that has not decided by the time
+the request falls is run again with a longer request. At ss_cold some trials
+need up to 8 ns of request for that. In ss_cold sample 11 at code 19, 1.5 mV
+from the trip point, LA and LB both fell to about 0.71 V within 0.6 ns of the
+strobe and stayed there within a few mV of each other for about 4 ns, while
+SA and SB both rose slowly to 0.5 V, before the pair separated with a time
+constant near 0.9 ns (scratch trial on the working tree after commit
+4aea77b). The bench used to read Q and QB once the request had fallen, and
+there the SR stage still held the state of the operating point or of an
+earlier decision, so such trials were decided by history. That is a likely
+cause of the decisions in "Trip decisions that are not monotonic". During
+calibration a decision that takes this long is sampled by the logic before
+the latch has decided, which can bias the calibrated code at the cold
+corners. The latch is not changed yet, because the redrawn core will change
+its loads.
+
+Supply ripple started from its low level
+----------------------------------------
+core_psr started its ripple source at the low level, where the operating
+point of each trial was taken, so the mean supply rose by half the ripple at
+the first edge, and the bias nets were still settling from that step when the
+window opened 20 ns later. The shift at phase 180 read -0.11 mV with that
+start and -0.54 mV with the ripple started from its mean (tt sample 1). The
+ripple now starts from its mean, and the shift no longer depends on when the
+window opens: at tt sample 1 it was 0.944, 0.945 and 0.947 mV at phase 90 and
+-0.911, -0.912 and -0.910 mV at phase 270 with the precharge released 5, 10
+and 20 ns into the trial (scratch runs on the working tree after commit
+4aea77b). The ripple trials now release at 5 ns.
+
 DAC head start through the equalizer
 ------------------------------------
 Before EN the equalizer holds the outputs together, and the DAC's

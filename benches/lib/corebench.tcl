@@ -23,6 +23,7 @@ namespace eval corebench {
     variable latch_time 2.5e-9
     variable window_extra 0.0
     variable window_extra_limit 8e-9
+    variable trial_step 50e-12
     variable forced {}
     variable holding 0
     variable destroyed 0
@@ -406,7 +407,8 @@ proc corebench::trial {drive {fresh 0}} {
     corebench::alter "@vsetn\[dc\] = [expr {$common - $drive / 2.0}]"
 
     # run until one buffered latch node stands half a supply over the other
-    set decided [corebench::transient [dict get $timing stop] 50e-12 \
+    variable trial_step
+    set decided [corebench::transient [dict get $timing stop] $trial_step \
         [list "v(decision) > $half" "v(decision) < -$half"]]
     set sae [dict get $timing sae]
     set strobe [spicepipe::measure $chan strobe "WHEN v(lclk)=$half RISE=1 FROM=$sae"]

@@ -114,10 +114,10 @@ The calibration logic passes its self-checking testbench around the model (147 c
 
 The project needs the `signoff` command, which is installed on the build machines and is not part of this repository. It runs the project's benches at the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch where matching matters, and holds each figure to the specification. Only `SIGNOFF PASS`, its last line, is signed off. While a row or a part is still open, the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists each open item with its figure and reason.
 
-To set up and run the column bench at the typical corner:
+To build the calibration logic and the drawn sense core from source and run the column bench at the typical corner:
 
 ```
-make logic && signoff sim signoff/read_path.toml column --corner tt
+make column
 ```
 
 To run every test and the whole sign-off, as CI does:
