@@ -74,8 +74,11 @@ if {[catch {
 
     # lower the line common mode by a common drive step, corrected up to five times
     # The lines' response to a common step is not linear, so the first
-    # corrections can leave it 2 mV off at the fast corners.
+    # corrections can leave it 2 mV off at the fast corners. Later
+    # corrections take a straight line through the last two steps, because
+    # the proportional one swung between -147.7 and -152.2 mV at fs_hot.
     set common [expr {$target / $gain}]
+    set previous {}
     for {set pass 0} {$pass < 6} {incr pass} {
         corebench::set_condition $quiet {} $common
         set level [dict get [corebench::trial [dict get $baseline drive]] common]
@@ -83,7 +86,13 @@ if {[catch {
         if {abs($level - $target) < 2e-3} {
             break
         }
-        set common [expr {$common * $target / $level}]
+        set next [expr {$common * $target / $level}]
+        if {$previous ne {} && [lindex $previous 1] != $level} {
+            lassign $previous last_common last_level
+            set next [expr {$common + ($target - $level) * ($common - $last_common) / ($level - $last_level)}]
+        }
+        set previous [list $common $level]
+        set common $next
     }
     if {abs($level - $target) >= 2e-3} {
         error "the line common mode reached [format %.1f [expr {$level * 1e3}]] mV, not [dict get $options common_mv] mV"

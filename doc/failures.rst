@@ -576,4 +576,15 @@ named.
      - 104 %, 83 mV and -113 mV at sf_cold, 26 %, 53 mV and 10 mV at fs_hot
        (core_op at those corners on commit d009b83).
 
+   * - ci_time
+     - Core trials from a settled code that end at the latch decision,
+       searches started from the last latch threshold, operating points
+       started from rest voltages, old plots dropped, the ripple started
+       from its mean, the column bench's breakdown taken from its main run,
+       and the DAC fault aimed at the model bench alone.
+     - 2979 s for the whole of ``.ci/run`` on a clean clone of commit
+       68210b5 on 8 cores, against the project's 45 minutes (7,365 s for the
+       read-path rows alone on commit 4aea77b). The read-path rows took
+       2707 s, with 351 CPU-minutes in the benches.
+
 The rows still missed are listed in ``signoff/pending`` with their figures.

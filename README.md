@@ -27,44 +27,44 @@ The table below is written by `make datasheet` from a whole sign-off run of both
 
 <!-- results table, written by doc/results_table.py -->
 
-Figures of the read-path check of the CI run of commit 41f488c (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows `signoff run signoff/sense_core.toml --only spec` on commit 41f488c. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+Figures of the CI run of commit 68210b5 (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows the same CI run. Each corner gives the worst run there, over every mismatch sample where the row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Wordline rise to latched data (t_read) | at most 3 ns | 1.662 | 2.63 | 1.274 | 2.604 | 1.403 | layout (sense core) | met |
-| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 2.617 (sample 1) | 1.725 (sample 19) | **4.266 (sample 20)** | **12.12 (sample 15)** | **4.251 (sample 1)** | layout (sense core) | missed |
+| Wordline rise to latched data (t_read) | at most 3 ns | 1.662 | 2.625 | 1.275 | 2.604 | 1.402 | layout (sense core) | met |
+| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 1.649 (sample 14) | 1.385 (sample 10) | 2.774 (sample 5) | **11.48 (sample 15)** | 3.949 (sample 9) | layout (sense core) | missed |
 | Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
-| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 55.18 | 55.08 | 53.14 | 52 | 54.47 | layout (sense core) | met |
+| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 55.22 | 55.06 | 53.18 | 52.04 | 54.47 | layout (sense core) | met |
 | Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV |  |  |  |  |  | layout (sense core) | no value |
 | Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV |  |  |  |  |  | layout (sense core) | no value |
 | Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | layout (sense core) | met |
-| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV |  |  |  |  |  | layout (sense core) | no value |
-| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV |  |  |  |  |  | layout (sense core) | no value |
+| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV | **2.203** | **2.117** | **2.421** | **3.882** | **2.855** | layout (sense core) | missed |
+| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV | 31.88 | 31.34 | 33.64 | 51.94 | 35.32 | layout (sense core) | met |
 | Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.6125 (ramp_us=1) | 0.5875 (ramp_us=1) | 0.3975 (ramp_us=1) | 0.4525 (ramp_us=1) | 0.4575 (ramp_us=1) | schematic | met |
 | Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | layout (sense core) | met |
 | Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **207.7** |  |  |  |  | layout (sense core) | missed |
-| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.2389 |  |  |  |  | layout (sense core) | met |
+| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.2983 |  |  |  |  | layout (sense core) | met |
 | Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 |  |  |  |  | configured | met |
 | Reset test in Icarus, outputs that are unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | configured | met |
 | Routing, DRC and antenna violations of the calibration logic after the stock flow (flow_violations) | at most 0 | 0 |  |  |  |  | configured | met |
 | Worst setup slack of the logic, slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 3.221 |  |  |  |  | configured | met |
 | Worst hold slack of the logic, slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.1595 |  |  |  |  | configured | met |
-| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported | 0.184 (sample 2) | 0.08475 (sample 10) | 1.953 (sample 2) | 0.436 (sample 4) | 2.781 (sample 2) | layout (sense core) | stretch, reported |
-| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV | **2.617 (sample 1)** | 1.725 (sample 19) | **4.266 (sample 20)** | **12.12 (sample 15)** | **4.251 (sample 1)** | layout (sense core) | stretch, reported |
+| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported | 0.0975 (sample 3) | 0.1942 (sample 10) | 1.99 (sample 2) | 0.3947 (sample 4) | 2.836 (sample 2) | layout (sense core) | stretch, reported |
+| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV | 1.649 (sample 14) | 1.385 (sample 10) | **2.774 (sample 5)** | **11.48 (sample 15)** | **3.949 (sample 9)** | layout (sense core) | stretch, reported |
 | Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV |  |  |  |  |  | layout (sense core) | no value |
-| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV | **8.991 (sample 20)** | **11.84 (sample 20)** | **19.32 (sample 20)** | **9.241 (sample 20)** | **20.49 (sample 20)** | layout (sense core) | missed |
+| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV | **10.25 (sample 20)** | **11.6 (sample 20)** | **16.55 (sample 20)** | **9.431 (sample 20)** | **19.57 (sample 20)** | layout (sense core) | missed |
 | Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
-| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 2.458 | **20.49** | 16.1 | **103.7** | **25.63** | layout (sense core) | missed |
-| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 1.988 | 18.18 | 29.3 | **84.37** | **51.47** | layout (sense core) | missed |
-| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 145.6 | 108.2 | 65 | **-113.2** | **11.94** | layout (sense core) | missed |
+| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 9.332 | 6.65 | 19.9 | **90.65** | **28.54** | layout (sense core) | missed |
+| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 11.94 | 5.998 | **37.47** | **74.25** | **58.06** | layout (sense core) | missed |
+| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 144.5 | 120 | **49.79** | **-105.7** | **-0.7954** | layout (sense core) | missed |
 | Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 16.07 | 20.7 | 14.04 |  |  | layout (sense core) | met |
 | Wrong decisions of the two cores, 10 mV input either way, code 16 (decision) | at most 0 | 0 | 0 | 0 |  |  | layout (sense core) | met |
 
 <!-- end of results table -->
 
-The read-path check of that run took 5366 s and ended in an error outside `signoff/pending`: at sf_cold the dac bench had not finished after its 20 minutes (it had reached its last code), so trim_step and trim_range have no sf_cold entry. trim_step is pending, and trim_range has a value at the four other corners and is met there. The bench now has 30 minutes; no whole run has shown that yet, and CI stopped before the sense core's configuration. In core_psr, sf_cold samples 4 and 5 gave no value, because the bench's common-mode step reached -153 mV rather than -150 mV within 2 mV. signoff labels every read-path row "schematic" in its values, although the benches simulated the drawn core's extraction; the Source column is read from the runs' netlists instead.
+The read-path check of that run took 2707 s on eight cores and ended open, with every failing item in `signoff/pending`. supply_ripple and bitline_cm show no value, because one of their 25 runs (fs_hot sample 3) stopped when its common-mode correction swung between -147.7 and -152.2 mV without reaching 150 mV within 2 mV. The other 24 runs give at most 1.71 mV of ripple shift and 0.99 mV of common-mode shift outside sf_cold, and 6.95 mV and 8.00 mV at sf_cold (sample 5). signoff labels every read-path row "schematic" in its values, although the benches simulated the drawn core's extraction; the Source column is read from the runs' netlists instead.
 
 ### The drawn core
 
@@ -75,34 +75,34 @@ Since commit d009b83 the read path is judged on that extraction. The drawn core 
 | Row | Schematic core | Drawn core |
 |---|---|---|
 | t_read | 2.03 ns (ss_cold) | 2.63 ns (ss_cold) |
-| offset_residual | 2.98 mV (99 of 100 samples) | 12.1 mV (sf_cold), 4.27 mV (ff_hot) |
-| residual_after_temperature_change | 9.42 mV | 20.5 mV |
-| supply_ripple, bitline_cm | 1.6 mV, 0.92 mV | 4.29 mV, 5.52 mV (sf_cold) |
-| trim_step | 2.40 mV | 2.85 mV (fs_hot; sf_cold ran out of time) |
+| offset_residual | 2.98 mV (99 of 100 samples) | 11.5 mV (sf_cold), 3.95 mV (fs_hot) |
+| residual_after_temperature_change | 9.42 mV | 19.6 mV |
+| supply_ripple, bitline_cm | 1.6 mV, 0.92 mV | 6.95 mV, 8.00 mV (sf_cold) |
+| trim_step | 2.40 mV | 3.88 mV (sf_cold) |
 | supply_current | 152.0 uA | 207.7 uA |
-| window rows at sf_cold | 36.4 %, 26.8 mV, 21.5 mV | 103.7 %, 84.4 mV, -113.2 mV |
+| window rows at sf_cold | 36.4 %, 26.8 mV, 21.5 mV | 90.7 %, 74.3 mV, -105.7 mV |
 
 The rows missed there stand in `signoff/pending`. The cure is a smaller drawing of the core: most of each output's wiring lies on the buses of the four sink rows, which span the core's width, see `doc/failures.rst`.
 
 ### Supply current
 
-The column bench prints the supply current of each block group from a copy of the read path in which each group has its own supply, over the same 16 reads at 100 M reads/s (tt, the CI run of the results table, drawn sense core). The schematic figures are those of the CI run of commit 7ebf8e0, and the plan's budget for the same groups is beside them.
+The column bench's main run simulates a copy of the read path in which each block group has its own supply, and prints the current of each group over the 16 checkerboard reads at 100 M reads/s (tt, the CI run of the results table, drawn sense core). The schematic figures are those of the CI run of commit 7ebf8e0, and the plan's budget for the same groups is beside them.
 
 | Group | Drawn core, uA | Schematic, uA | Budget, uA |
 |---|---|---|---|
 | Wordline, control and logic drivers with their lines | 41.3 | 40.4 | 34 |
 | Column precharge and calsw | 17.1 | 15.2 | 4 |
-| Sense core (preamplifier, DAC, latch) | 75.1 | 44.6 | 33 |
+| Sense core (preamplifier, DAC, latch) | 74.7 | 44.6 | 33 |
 | Timer | 55.0 | 31.8 | 15 with the latch |
 | Bias | 19.6 | 20.2 | 11 |
 | Array, mux and write driver | 0.1 | 0.0 | |
-| Total | 208.1 | 152.0 | 97 |
+| Total | 207.7 | 152.0 | 97 |
 
-The groups add up to 208.1 uA in the breakdown run, against 207.7 uA in the main run that the row takes. The drawn core adds about 56 uA: the timer drives the core's EN, PRE_EN, PRE_EN_B and LCLK nets with their wiring, and the core switches its latch and SR nodes, each with 10 to 18 fF of wiring, at every read. The sense core also carries 13 uA of DAC units and sinks all the time, because switching them kicked VBU and VBS, and the bias carries the VOP replica at the pair's full unit current. The row misses by 58 uA, and the cure is a smaller drawing of the core, see `doc/failures.rst`.
+The groups add up to the 207.7 uA that the row takes, because they come from the same run. The drawn core adds about 56 uA: the timer drives the core's EN, PRE_EN, PRE_EN_B and LCLK nets with their wiring, and the core switches its latch and SR nodes, each with 10 to 18 fF of wiring, at every read. The sense core also carries 13 uA of DAC units and sinks all the time, because switching them kicked VBU and VBS, and the bias carries the VOP replica at the pair's full unit current. The row misses by 58 uA, and the cure is a smaller drawing of the core, see `doc/failures.rst`.
 
 ### Model and calibration over many offsets
 
-The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. In the CI run of commit 41f488c, at tt on the drawn core, the model bench took a step of 2.069 mV, an offset of 1.542 mV, 2.575 ns from SAE to the latch decision and 1.474 ns from EN to it, and the model's trip points agree with the transistors' within 0.239 mV over all 32 codes (model_offset, limit 1.5 mV). On the schematic, in the CI run of commit 7ebf8e0, the agreement was 0.037 mV, and 3.8 mV with the DAC fault planted.
+The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. In the CI run of commit 68210b5, at tt on the drawn core, the model bench took a step of 2.07 mV, an offset of 1.679 mV, 2.556 ns from SAE to the latch decision and 1.462 ns from EN to it, and the model's trip points agree with the transistors' within 0.298 mV over all 32 codes (model_offset, limit 1.5 mV). With the DAC fault planted, the same run found 4.034 mV. On the schematic, in the CI run of commit 7ebf8e0, the agreement was 0.037 mV, and 3.8 mV with the DAC fault planted.
 
 `make model-mc` runs the calibration logic with the model over 1000 offset draws of 5 mV sigma (seed 1, step 1.888 mV). Run on the working tree just before commit 42438ed, the residual had a mean of -0.027 mV, a sigma of 0.553 mV and a worst of -0.944 mV, which is half a step, with no draw beyond 2 mV and no code saturated. With 12 mV sigma, 16 draws saturate the code and 7 end beyond 4 mV, because they lie outside the trim range.
 
@@ -169,23 +169,43 @@ rst_n of the calibration logic must rise no earlier than 1 us after VDD reaches 
 
 ## Benches
 
-Each bench is run by `signoff` at each corner and sample, in its own folder, with one ngspice thread. Benches that instantiate the sense core simulate its extraction.
+Each bench is run by `signoff` at each corner and sample, in its own folder, with one ngspice thread. Benches that instantiate the sense core simulate its extraction. The CPU minutes are those of the CI run of commit 68210b5 on eight cores, taken from the first and last file of each run folder, so they include the slowdown of a fully loaded machine.
 
-| Bench | Form | Figures | Runs |
-|---|---|---|---|
-| column | Tcl, whole read path from a VDD ramp, logic in d_cosim | t_read_ns, errors, split_mv, cal_cycles, idd_ua and its groups, and the project rows | 5 |
-| core_cal | Tcl, sense core with timer, bias, calsw and logic | offset_pre_mv, offset_res_mv, offset_res_cross_mv, cal_code beside nearest_code, the operating point at the strobe | 5 x 20 |
-| core_op | core_cal without mismatch | load_dev_pct, cm_dev_mv, sat_margin_mv against a DC operating point | 5 |
-| core_psr | Tcl, as core_cal | ripple_shift_mv, cm_shift_mv | 5 x 5 |
-| dac | Tcl, forced codes, trip point at all 32 codes | step_mv, range_mv | 5 |
-| model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) |
-| bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 |
-| noise | ngspice deck, `.noise` at the window's DC point | preamp_gain, input_noise_uv (an estimate) | by hand; signoff runs no bench that no row uses |
-| logic | Tcl, Verilator testbench around the model and the Icarus reset test | failures, unknown_outputs | 1 |
-| flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 |
-| core_latch | ngspice deck, two drawn cores at +/-10 mV (sense_core configuration) | errors, split_min_mv | 3 |
+| Bench | Form | Figures | Runs | CPU minutes (longest run) |
+|---|---|---|---|---|
+| column | Tcl, whole read path from a VDD ramp, logic in d_cosim | t_read_ns, errors, split_mv, cal_cycles, idd_ua and its groups, and the project rows | 5 | 93.5 (22.3) |
+| core_cal | Tcl, sense core with timer, bias, calsw and logic | offset_pre_mv, offset_res_mv, offset_res_cross_mv, cal_code beside nearest_code, the operating point at the strobe | 5 x 20 | 159.7 (3.0) |
+| core_op | core_cal without mismatch | load_dev_pct, cm_dev_mv, sat_margin_mv against a DC operating point | 5 | 8.5 (2.0) |
+| core_psr | Tcl, as core_cal | ripple_shift_mv, cm_shift_mv | 5 x 5 | 57.3 (4.3) |
+| dac | Tcl, trip point at all 32 codes | step_mv, range_mv | 5 | 24.6 (6.6) |
+| model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) | 4.0 |
+| bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 | 1.4 |
+| noise | ngspice deck, `.noise` at the window's DC point | preamp_gain, input_noise_uv (an estimate) | by hand; signoff runs no bench that no row uses | |
+| logic | Tcl, Verilator testbench around the model and the Icarus reset test | failures, unknown_outputs | 1 | 0.2 |
+| flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 | 2.0 |
+| core_latch | ngspice deck, two drawn cores at +/-10 mV (sense_core configuration) | errors, split_min_mv | 3 | |
 
-In the CI run of the results table a column corner took 14 to 20 minutes on the drawn core (wordline search 3 to 7, main run 11.5 to 13, and the supply breakdown at tt), a core_cal sample up to 7.7 minutes, and the read-path spec check 5366 s of wall-clock time on eight cores; its faults took about half an hour more.
+The whole `.ci/run` of that commit took 2979 s on a clean clone: the read-path rows 2707 s, its three planted faults 230 s, and the sense core's configuration and the tests before them about a minute each. That is under the landing's limit of 120 minutes, but over the 45 minutes that the project holds, so `ci_time` stands in `signoff/pending`. The column bench takes 15 to 22 minutes a corner (a wordline-width search of 3.5 to 8 minutes and a main run of about 13.5), and the core benches' calibration transient and their trials evaluate the extraction's 316 devices at every step, which the drawn core's long fingers are meant to cut.
+
+### Trials on the sense core
+
+A trial of the core benches is one transient from an operating point. The trim code stands on the trim drivers from that operating point on, held by a bench source in place of the logic's bridged outputs, so the DAC is settled when the precharge is released 0.2 ns into the trial (5 ns into a ripple trial, whose ripple starts from its mean). The trial ends as soon as the latch's buffered nodes SA and SB stand half a supply apart. A trial that has not decided when the request falls is run again with a request 1 ns longer, up to 8 ns longer, which at ss_cold and sf_cold some trials near a trip point need. Each operating point starts from the rest voltages of a first one, which took each from about 250 Newton iterations to about 30.
+
+A trip search brackets the trip point between two decisions of opposite sign and bisects to its resolution (0.1 mV in core_cal and core_psr, 0.05 mV in dac and model). It starts from one trial at its guess: the preamplifier output at which the latch tripped in the last search under the same condition, with its slope against the drive, turns that trial into a guess within about a resolution. The window then opens under one resolution wide (four resolutions under a new temperature, ripple phase or common mode) and steps out on the side that the decisions show. The calibration runs once a sample from the supply ramp, with steps of up to 5 ns outside its decisions, and stops when done rises.
+
+The figures before and after this change, at tt (before: `signoff sim` of the benches on commit 4aea77b, samples 1 and 2; after: the CI run of commit 68210b5):
+
+| Figure | Before | After |
+|---|---|---|
+| dac step_mv, range_mv | 2.198, 31.90 | 2.203, 31.88 |
+| dac trip at codes 15 and 16, mV | 2.577, 0.507 | 2.683, 0.676 |
+| core_cal sample 1: offset_pre, offset_res, offset_res_cross (mV), cal_code | 11.0, 2.617, 3.051, 22 | 11.13, 0.464, 1.29, 21 |
+| core_cal sample 2: the same | 0.184, 1.03, 1.989, 16 | 0.1715, 1.038, 1.965, 16 |
+| core_psr sample 1: ripple_shift, cm_shift (mV) | 0.953, 0.1075 | 0.9825, 0.074 |
+| core_psr sample 2: the same | 0.353, 0.02 | 0.2275, 0.0235 |
+| Run time, dac at tt / core_cal sample 1 / core_psr sample 1 | 868 s / 207 s / 323 s | 221 s / 89 s / 123 s |
+
+The trip points moved by 0.1 to 0.17 mV, because the trials before held a code stepped 5 ns before the window and left VBP disturbed (see "Trials that carried the code steps" in `doc/failures.rst`). Sample 1 now calibrates to code 21, the code whose trip point lies nearest zero, where the old calibration run, with its steps cut short at every edge of an idle ripple source, gave 22. A calibration of that sample with steps of at most 50 ps also gives 21. The window rows at tt moved from 2.5 % and 2.0 mV to 9.3 % and 11.9 mV for the same reason as the trip points.
 
 ## Repository
 

@@ -76,38 +76,38 @@ To override the trim, hold trim_force high and apply the code on trim_code. The 
 
 <!-- results table, written by doc/results_table.py -->
 
-Figures of the read-path check of the CI run of commit 41f488c (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows `signoff run signoff/sense_core.toml --only spec` on commit 41f488c. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+Figures of the CI run of commit 68210b5 (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows the same CI run. Each corner gives the worst run there, over every mismatch sample where the row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Wordline rise to latched data (t_read) | at most 3 ns | 1.662 | 2.63 | 1.274 | 2.604 | 1.403 | layout (sense core) | met |
-| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 2.617 (sample 1) | 1.725 (sample 19) | **4.266 (sample 20)** | **12.12 (sample 15)** | **4.251 (sample 1)** | layout (sense core) | missed |
+| Wordline rise to latched data (t_read) | at most 3 ns | 1.662 | 2.625 | 1.275 | 2.604 | 1.402 | layout (sense core) | met |
+| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 1.649 (sample 14) | 1.385 (sample 10) | 2.774 (sample 5) | **11.48 (sample 15)** | 3.949 (sample 9) | layout (sense core) | missed |
 | Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
-| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 55.18 | 55.08 | 53.14 | 52 | 54.47 | layout (sense core) | met |
+| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 55.22 | 55.06 | 53.18 | 52.04 | 54.47 | layout (sense core) | met |
 | Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV |  |  |  |  |  | layout (sense core) | no value |
 | Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV |  |  |  |  |  | layout (sense core) | no value |
 | Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | layout (sense core) | met |
-| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV |  |  |  |  |  | layout (sense core) | no value |
-| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV |  |  |  |  |  | layout (sense core) | no value |
+| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV | **2.203** | **2.117** | **2.421** | **3.882** | **2.855** | layout (sense core) | missed |
+| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV | 31.88 | 31.34 | 33.64 | 51.94 | 35.32 | layout (sense core) | met |
 | Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.6125 (ramp_us=1) | 0.5875 (ramp_us=1) | 0.3975 (ramp_us=1) | 0.4525 (ramp_us=1) | 0.4575 (ramp_us=1) | schematic | met |
 | Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | layout (sense core) | met |
 | Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **207.7** |  |  |  |  | layout (sense core) | missed |
-| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.2389 |  |  |  |  | layout (sense core) | met |
+| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.2983 |  |  |  |  | layout (sense core) | met |
 | Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 |  |  |  |  | configured | met |
 | Reset test in Icarus, outputs that are unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | configured | met |
 | Routing, DRC and antenna violations of the calibration logic after the stock flow (flow_violations) | at most 0 | 0 |  |  |  |  | configured | met |
 | Worst setup slack of the logic, slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 3.221 |  |  |  |  | configured | met |
 | Worst hold slack of the logic, slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.1595 |  |  |  |  | configured | met |
-| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported | 0.184 (sample 2) | 0.08475 (sample 10) | 1.953 (sample 2) | 0.436 (sample 4) | 2.781 (sample 2) | layout (sense core) | stretch, reported |
-| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV | **2.617 (sample 1)** | 1.725 (sample 19) | **4.266 (sample 20)** | **12.12 (sample 15)** | **4.251 (sample 1)** | layout (sense core) | stretch, reported |
+| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported | 0.0975 (sample 3) | 0.1942 (sample 10) | 1.99 (sample 2) | 0.3947 (sample 4) | 2.836 (sample 2) | layout (sense core) | stretch, reported |
+| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV | 1.649 (sample 14) | 1.385 (sample 10) | **2.774 (sample 5)** | **11.48 (sample 15)** | **3.949 (sample 9)** | layout (sense core) | stretch, reported |
 | Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV |  |  |  |  |  | layout (sense core) | no value |
-| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV | **8.991 (sample 20)** | **11.84 (sample 20)** | **19.32 (sample 20)** | **9.241 (sample 20)** | **20.49 (sample 20)** | layout (sense core) | missed |
+| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV | **10.25 (sample 20)** | **11.6 (sample 20)** | **16.55 (sample 20)** | **9.431 (sample 20)** | **19.57 (sample 20)** | layout (sense core) | missed |
 | Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
-| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 2.458 | **20.49** | 16.1 | **103.7** | **25.63** | layout (sense core) | missed |
-| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 1.988 | 18.18 | 29.3 | **84.37** | **51.47** | layout (sense core) | missed |
-| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 145.6 | 108.2 | 65 | **-113.2** | **11.94** | layout (sense core) | missed |
+| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 9.332 | 6.65 | 19.9 | **90.65** | **28.54** | layout (sense core) | missed |
+| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 11.94 | 5.998 | **37.47** | **74.25** | **58.06** | layout (sense core) | missed |
+| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 144.5 | 120 | **49.79** | **-105.7** | **-0.7954** | layout (sense core) | missed |
 | Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 16.07 | 20.7 | 14.04 |  |  | layout (sense core) | met |
 | Wrong decisions of the two cores, 10 mV input either way, code 16 (decision) | at most 0 | 0 | 0 | 0 |  |  | layout (sense core) | met |
 
