@@ -32,8 +32,8 @@ namespace eval corebench {
 }
 
 # sense cycle times for a given precharge release
-# The request stays high 5 ns, or longer once a trial has shown a strobe that
-# leaves the latch less than latch_time before the request falls.
+# The request stays high 5 ns, or longer once a trial has not decided before
+# the request fell.
 proc corebench::timeline {release} {
     variable window_extra
     dict set timing release $release

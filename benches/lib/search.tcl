@@ -37,24 +37,6 @@ proc search::trip {decide lo hi resolution {limit 40}} {
     return [expr {($lo + $hi) / 2.0}]
 }
 
-# widen a window around a guess until the decision differs at its ends
-proc search::bracket {decide guess width maximum} {
-    set lo [expr {$guess - $width}]
-    set hi [expr {$guess + $width}]
-    while {1} {
-        if {[search::ask $decide $lo] != [search::ask $decide $hi]} {
-            break
-        }
-        set width [expr {$width * 2.0}]
-        if {$width > $maximum} {
-            error "search: no trip point within $maximum of $guess"
-        }
-        set lo [expr {$guess - $width}]
-        set hi [expr {$guess + $width}]
-    }
-    return [list $lo $hi]
-}
-
 # step a window out from a guess until a rising decision differs at its ends
 # Once both ends agree, the side of the trip point is known, so only the end
 # that moves needs a new decision, and the step doubles each time.

@@ -27,14 +27,6 @@ set ::calls 0
 search::trip counted 0.0 1.0 1e-3
 harness::check "trip takes about log2 trials" [expr {$::calls <= 12}] "($::calls calls)"
 
-# bracket around a guess
-set window [search::bracket {rising 0.3} 0.0 0.05 2.0]
-lassign $window low high
-harness::check "bracket holds the trip point" [expr {$low < 0.3 && $high >= 0.3}] "($window)"
-harness::check "bracket widens by doubling" [expr {abs(($high - $low) - 0.8) < 1e-9}] "($window)"
-harness::raises "bracket stops at its maximum" {search::bracket {rising 5.0} 0.0 0.05 1.0} {no trip point within}
-harness::raises "bracket refuses a garbled decision" {search::bracket garbled 0.5 0.2 2.0} {not 0 or 1}
-
 # step out from a guess on either side of the trip point
 set ::calls 0
 lassign [search::step_out counted 0.0 0.01 2.0] low high

@@ -185,7 +185,7 @@ Each bench is run by `signoff` at each corner and sample, in its own folder, wit
 | flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 | 2.0 |
 | core_latch | ngspice deck, two drawn cores at +/-10 mV (sense_core configuration) | errors, split_min_mv | 3 | |
 
-The whole `.ci/run` of that commit took 2979 s on a clean clone: the read-path rows 2707 s, its three planted faults 230 s, and the sense core's configuration and the tests before them about a minute each. That is under the landing's limit of 120 minutes, but over the 45 minutes that the project holds, so `ci_time` stands in `signoff/pending`. The column bench takes 15 to 22 minutes a corner (a wordline-width search of 3.5 to 8 minutes and a main run of about 13.5), and the core benches' calibration transient and their trials evaluate the extraction's 316 devices at every step, which the drawn core's long fingers are meant to cut.
+The whole `.ci/run` of that commit took 2979 s on a clean clone: the read-path rows 2707 s, its three planted faults 230 s, and the build, the tests and the sense core's configuration the remaining 42 s. That is under the landing's limit of 120 minutes, but over the 45 minutes that the project holds, so `ci_time` stands in `signoff/pending`. The column bench takes 15 to 22 minutes a corner (a wordline-width search of 3.5 to 8 minutes and a main run of about 13.5), and the core benches' calibration transient and their trials evaluate the extraction's 316 devices at every step, which the drawn core's long fingers are meant to cut.
 
 ### Trials on the sense core
 

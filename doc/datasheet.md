@@ -113,23 +113,23 @@ Figures of the CI run of commit 68210b5 (.ci/run on a clean clone, sense core ex
 
 <!-- end of results table -->
 
-Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.63 ns, but its wiring makes its preamplifier slow: at sf_cold the outputs are still below their operating point when the latch samples them, and there the residual offset after calibration reaches 12.1 mV, the offset shift under supply ripple 4.29 mV and under a bitline common-mode step 5.52 mV. At tt the residual is at most 2.62 mV. The residual after a temperature change from the calibration temperature to the other extreme reaches 20.5 mV, so recalibrate after a large temperature change.
+Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.63 ns, but its wiring makes its preamplifier slow: at sf_cold the outputs are still below their operating point when the latch samples them, and there the residual offset after calibration reaches 11.5 mV, the offset shift under supply ripple 6.95 mV and under a bitline common-mode step 8.00 mV (at most 2.37 mV and 0.99 mV at the other corners, over the 24 of 25 ripple runs that gave a value). At the other corners the residual is at most 3.95 mV, and at tt at most 1.65 mV. The residual after a temperature change from the calibration temperature to the other extreme reaches 19.6 mV, so recalibrate after a large temperature change.
 
-The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset and its shifts at the corners named above, the trim step (2.20 to 2.85 mV against 2.0 mV), the supply current (207.7 uA against 150 uA), and three project rows on the preamplifier's operating point at the strobe.
+The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset and its shifts at the corners named above, the trim step (2.12 to 3.88 mV against 2.0 mV), the supply current (207.7 uA against 150 uA), and three project rows on the preamplifier's operating point at the strobe.
 
 ## Supply current
 
-The average supply current at 100 M reads/s is 207.7 uA at tt with the drawn sense core (the CI run of the results table), against the specification's 150 uA; the same read path on the schematic core drew 152.0 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. By block group, from the bench's breakdown run, which adds up to 208.1 uA:
+The average supply current at 100 M reads/s is 207.7 uA at tt with the drawn sense core (the CI run of the results table), against the specification's 150 uA; the same read path on the schematic core drew 152.0 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. By block group, from the same run, whose main run gives each group its own supply:
 
 | Group | uA |
 |---|---|
 | Wordline, control and logic drivers with their lines | 41.3 |
 | Column precharge and calsw | 17.1 |
-| Sense core (preamplifier, DAC, latch) | 75.1 |
+| Sense core (preamplifier, DAC, latch) | 74.7 |
 | Timer | 55.0 |
 | Bias | 19.6 |
 | Array, mux and write driver | 0.1 |
-| Total | 208.1 |
+| Total | 207.7 |
 
 About 33 uA of it flows all the time (bias 20 uA and DAC units 13 uA), so the current at a lower read rate falls towards that level. The rest is charge moved at each read, much of it on the drawn core's wiring.
 
