@@ -585,6 +585,9 @@ named.
      - 2979 s for the whole of ``.ci/run`` on a clean clone of commit
        68210b5 on 8 cores, against the project's 45 minutes (7,365 s for the
        read-path rows alone on commit 4aea77b). The read-path rows took
-       2707 s, with 351 CPU-minutes in the benches.
+       2707 s, with 351 CPU-minutes in the benches. The same benches took
+       2639 s on a clean clone of commit eaafa89 (2393 s and 313
+       CPU-minutes for the read-path rows), so the margin under 45 minutes
+       is not yet held from run to run.
 
 The rows still missed are listed in ``signoff/pending`` with their figures.

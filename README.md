@@ -27,7 +27,7 @@ The table below is written by `make datasheet` from a whole sign-off run of both
 
 <!-- results table, written by doc/results_table.py -->
 
-Figures of the CI run of commit 68210b5 (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows the same CI run. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+Figures of the CI run of commit eaafa89 (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows the same CI run. Each corner gives the worst run there, over every mismatch sample where the row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Figures of the CI run of commit 68210b5 (.ci/run on a clean clone, sense core ex
 
 <!-- end of results table -->
 
-The read-path check of that run took 2707 s on eight cores and ended open, with every failing item in `signoff/pending`. supply_ripple and bitline_cm show no value, because one of their 25 runs (fs_hot sample 3) stopped when its common-mode correction swung between -147.7 and -152.2 mV without reaching 150 mV within 2 mV. The other 24 runs give at most 1.71 mV of ripple shift and 0.99 mV of common-mode shift outside sf_cold, and 6.95 mV and 8.00 mV at sf_cold (sample 5). signoff labels every read-path row "schematic" in its values, although the benches simulated the drawn core's extraction; the Source column is read from the runs' netlists instead.
+The read-path check of that run took 2393 s on eight cores and ended open, with every failing item in `signoff/pending`. supply_ripple and bitline_cm show no value, because one of their 25 runs (ff_hot sample 5) stopped when the trials around its trip point under the common-mode step were not monotonic (see "Trip decisions that are not monotonic" in `doc/failures.rst`). The other 24 runs give at most 2.37 mV of ripple shift and 0.95 mV of common-mode shift outside sf_cold, and 6.95 mV and 8.00 mV at sf_cold (sample 5). signoff labels every read-path row "schematic" in its values, although the benches simulated the drawn core's extraction; the Source column is read from the runs' netlists instead.
 
 ### The drawn core
 
@@ -102,7 +102,7 @@ The groups add up to the 207.7 uA that the row takes, because they come from the
 
 ### Model and calibration over many offsets
 
-The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. In the CI run of commit 68210b5, at tt on the drawn core, the model bench took a step of 2.07 mV, an offset of 1.679 mV, 2.556 ns from SAE to the latch decision and 1.462 ns from EN to it, and the model's trip points agree with the transistors' within 0.298 mV over all 32 codes (model_offset, limit 1.5 mV). With the DAC fault planted, the same run found 4.034 mV. On the schematic, in the CI run of commit 7ebf8e0, the agreement was 0.037 mV, and 3.8 mV with the DAC fault planted.
+The real-number model (`model/medlar_sense.sv`) takes its trim step and offset before trim from the trip points that the model bench finds on the transistors at all 32 codes (the step from the end codes, the offset from the middle two), and its delays from two transients at code 16. In the CI run of commit eaafa89, at tt on the drawn core, the model bench took a step of 2.07 mV, an offset of 1.679 mV, 2.556 ns from SAE to the latch decision and 1.462 ns from EN to it, and the model's trip points agree with the transistors' within 0.298 mV over all 32 codes (model_offset, limit 1.5 mV). With the DAC fault planted, the same run found 4.034 mV. On the schematic, in the CI run of commit 7ebf8e0, the agreement was 0.037 mV, and 3.8 mV with the DAC fault planted.
 
 `make model-mc` runs the calibration logic with the model over 1000 offset draws of 5 mV sigma (seed 1, step 1.888 mV). Run on the working tree just before commit 42438ed, the residual had a mean of -0.027 mV, a sigma of 0.553 mV and a worst of -0.944 mV, which is half a step, with no draw beyond 2 mV and no code saturated. With 12 mV sigma, 16 draws saturate the code and 7 end beyond 4 mV, because they lie outside the trim range.
 
@@ -169,23 +169,23 @@ rst_n of the calibration logic must rise no earlier than 1 us after VDD reaches 
 
 ## Benches
 
-Each bench is run by `signoff` at each corner and sample, in its own folder, with one ngspice thread. Benches that instantiate the sense core simulate its extraction. The CPU minutes are those of the CI run of commit 68210b5 on eight cores, taken from the first and last file of each run folder, so they include the slowdown of a fully loaded machine.
+Each bench is run by `signoff` at each corner and sample, in its own folder, with one ngspice thread. Benches that instantiate the sense core simulate its extraction. The CPU minutes are those of the CI run of commit eaafa89 on eight cores, taken from the first and last file of each run folder, so they include the slowdown of a fully loaded machine.
 
 | Bench | Form | Figures | Runs | CPU minutes (longest run) |
 |---|---|---|---|---|
-| column | Tcl, whole read path from a VDD ramp, logic in d_cosim | t_read_ns, errors, split_mv, cal_cycles, idd_ua and its groups, and the project rows | 5 | 93.5 (22.3) |
-| core_cal | Tcl, sense core with timer, bias, calsw and logic | offset_pre_mv, offset_res_mv, offset_res_cross_mv, cal_code beside nearest_code, the operating point at the strobe | 5 x 20 | 159.7 (3.0) |
-| core_op | core_cal without mismatch | load_dev_pct, cm_dev_mv, sat_margin_mv against a DC operating point | 5 | 8.5 (2.0) |
-| core_psr | Tcl, as core_cal | ripple_shift_mv, cm_shift_mv | 5 x 5 | 57.3 (4.3) |
-| dac | Tcl, trip point at all 32 codes | step_mv, range_mv | 5 | 24.6 (6.6) |
-| model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) | 4.0 |
-| bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 | 1.4 |
+| column | Tcl, whole read path from a VDD ramp, logic in d_cosim | t_read_ns, errors, split_mv, cal_cycles, idd_ua and its groups, and the project rows | 5 | 90.8 (21.6) |
+| core_cal | Tcl, sense core with timer, bias, calsw and logic | offset_pre_mv, offset_res_mv, offset_res_cross_mv, cal_code beside nearest_code, the operating point at the strobe | 5 x 20 | 150.2 (2.3) |
+| core_op | core_cal without mismatch | load_dev_pct, cm_dev_mv, sat_margin_mv against a DC operating point | 5 | 5.8 (1.2) |
+| core_psr | Tcl, as core_cal | ripple_shift_mv, cm_shift_mv | 5 x 5 | 43.4 (2.8) |
+| dac | Tcl, trip point at all 32 codes | step_mv, range_mv | 5 | 16.9 (4.4) |
+| model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) | 3.1 |
+| bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 | 1.1 |
 | noise | ngspice deck, `.noise` at the window's DC point | preamp_gain, input_noise_uv (an estimate) | by hand; signoff runs no bench that no row uses | |
 | logic | Tcl, Verilator testbench around the model and the Icarus reset test | failures, unknown_outputs | 1 | 0.2 |
-| flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 | 2.0 |
+| flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 | 1.4 |
 | core_latch | ngspice deck, two drawn cores at +/-10 mV (sense_core configuration) | errors, split_min_mv | 3 | |
 
-The whole `.ci/run` of that commit took 2979 s on a clean clone: the read-path rows 2707 s, its three planted faults 230 s, and the build, the tests and the sense core's configuration the remaining 42 s. That is under the landing's limit of 120 minutes, but over the 45 minutes that the project holds, so `ci_time` stands in `signoff/pending`. The column bench takes 15 to 22 minutes a corner (a wordline-width search of 3.5 to 8 minutes and a main run of about 13.5), and the core benches' calibration transient and their trials evaluate the extraction's 316 devices at every step, which the drawn core's long fingers are meant to cut.
+The whole `.ci/run` of that commit took 2639 s on a clean clone: the read-path rows 2393 s, its three planted faults 213 s, and the build, the tests and the sense core's configuration the remaining 33 s. A run of commit 68210b5, whose benches differ only in the common-mode correction of core_psr, took 2979 s on the same machine (read-path rows 2707 s, 351 CPU-minutes against 313), so the time moves by about 10 % from run to run. Both are far under the landing's limit of 120 minutes, but only the run of commit eaafa89 is under the 45 minutes that the project holds, and by 1 minute, so `ci_time` stands in `signoff/pending`. The column bench takes 15 to 22 minutes a corner (a wordline-width search of 3.5 to 8 minutes and a main run of about 13.5), and the core benches' calibration transient and their trials evaluate the extraction's 316 devices at every step, which the drawn core's long fingers are meant to cut.
 
 ### Trials on the sense core
 

@@ -76,7 +76,7 @@ To override the trim, hold trim_force high and apply the code on trim_code. The 
 
 <!-- results table, written by doc/results_table.py -->
 
-Figures of the CI run of commit 68210b5 (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows the same CI run. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+Figures of the CI run of commit eaafa89 (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows the same CI run. Each corner gives the worst run there, over every mismatch sample where the row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
