@@ -120,6 +120,8 @@ To build the calibration logic and the drawn sense core from source and run the 
 make column
 ```
 
+It prints the bench's figures and each row they meet or miss at tt, and exits non-zero while one of them misses (supply_current today). On a fresh clone of commit b9ced0d it took 928 s.
+
 To run every test and the whole sign-off, as CI does:
 
 ```
