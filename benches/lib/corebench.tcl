@@ -161,6 +161,8 @@ proc corebench::start {run_context file title {saves {}}} {
         set chan [spicepipe::start $deck]
         set nodesets [corebench::rest_voltages]
         spicepipe::stop $chan
+        variable forced {}
+        variable holding 0
         set deck [bench::deck $context $file $title "$body\n* Rest voltages of a first operating point\n$nodesets"]
         set chan [spicepipe::start $deck]
     } message]} {
@@ -346,17 +348,9 @@ proc corebench::transient {stop {max_step 50e-12} {conditions {}}} {
     spicepipe::check "tran 10p $stop 0 $max_step" $out
 
     # clear the stop conditions by number, since delete all would clear the saves too
-    set numbers {}
-    foreach line [spicepipe::send $chan status] {
-        if {[regexp {^\s*(\d+)\s+stop\s+when} $line -> number]} {
-            lappend numbers $number
-        }
-    }
-    if {[llength $numbers] != [llength $conditions]} {
-        error "corebench: [llength $numbers] stop conditions listed after the transient, [llength $conditions] set"
-    }
-    if {[llength $numbers]} {
-        spicepipe::run $chan "delete [join $numbers]"
+    set cleared [corebench::delete_entries {stop\s+when}]
+    if {$cleared != [llength $conditions]} {
+        error "corebench: $cleared stop conditions listed after the transient, [llength $conditions] set"
     }
     set temperature {}
     foreach line $out {
@@ -484,16 +478,23 @@ proc corebench::probe {drive expressions} {
     foreach expression $expressions {
         lappend values [spicepipe::measure $chan probe "FIND $expression AT=$strobe"]
     }
+    corebench::delete_entries {save\s+@}
+    return $values
+}
+
+# delete the numbered saves or stop conditions that ngspice's status lists under a pattern, returning their count
+proc corebench::delete_entries {pattern} {
+    variable chan
     set numbers {}
     foreach line [spicepipe::send $chan status] {
-        if {[regexp {^\s*(\d+)\s+save\s+@} $line -> number]} {
+        if {[regexp "^\\s*(\\d+)\\s+$pattern" $line -> number]} {
             lappend numbers $number
         }
     }
     if {[llength $numbers]} {
         spicepipe::run $chan "delete [join $numbers]"
     }
-    return $values
+    return [llength $numbers]
 }
 
 # trip point as the split at the strobe, between the closest trials on either side
