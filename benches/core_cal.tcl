@@ -3,18 +3,14 @@
 source [file join [file dirname [info script]] lib corebench.tcl]
 
 set context [bench::context core_cal]
-set options [bench::options $argv {release_ns 0.2 resolution_mv 0.1}]
+set options [bench::options $argv {release_ns 0.2 resolution_mv 0.1 temperatures 1}]
 set started [clock milliseconds]
 set temperature [dict get $context temp]
-# a mismatch sample, from the models' own switch in the run's header
-set handle [open [dict get $context header]]
-set sample [regexp -line {^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} [read $handle]]
-close $handle
 
-# list the other temperature extremes
+# list the other temperature extremes, unless only the run temperature is asked for
 set others {}
 foreach extreme {-40 125} {
-    if {abs($extreme - $temperature) > 1} {
+    if {[dict get $options temperatures] && abs($extreme - $temperature) > 1} {
         lappend others $extreme
     }
 }
@@ -34,7 +30,22 @@ proc code_trip {code guess width} {
 }
 
 corebench::start $context core_cal.cir "* Sense core calibration"
+
 if {[catch {
+    # wiring of each output, where the core is an extraction
+    set handle [open [dict get $context netlist]]
+    set netlist [read $handle]
+    close $handle
+    set wiring {}
+    if {[bench::is_flat [dict get [bench::subcircuits $netlist] sense_core]]} {
+        foreach net {outp outn} {
+            dict set wiring $net [expr {[bench::wiring $netlist sense_core $net] * 1e15}]
+        }
+        bench::say "output wiring [format %.1f [dict get $wiring outp]] fF on OUTP, [format %.1f [dict get $wiring outn]] fF on OUTN"
+    } else {
+        bench::say "schematic core, no output wiring"
+    }
+
     # calibrate once from the supply ramp
     set calibration [corebench::calibrate]
     set code [dict get $calibration code]
@@ -93,25 +104,20 @@ if {[catch {
     bench::say "trip [format %.3f $trip15] mV at code 15, [format %.3f $trip16] mV at code 16, $corebench::trial_count transients"
 
     # operating point at the strobe of a trial at balance, against the settled one
+    # Both come from this process, so a mismatch sample is judged against its own devices.
     corebench::force_code $code
-    # The settled point comes from another process, which draws other mismatch, so
-    # a mismatch sample compares only with itself at the strobe.
     set strobe_point [corebench::window_point $residual_drive]
     set balance [corebench::trial $residual_drive]
-    if {$sample} {
-        set settled $strobe_point
-    } else {
-        set settled [corebench::settled $context $code [dict get $balance split]]
-    }
+    set settled [corebench::settled [dict get $balance split]]
     set rows [corebench::op_rows $strobe_point $settled]
     set window [expr {([dict get $balance strobe] - [dict get $balance open]) * 1e9}]
     foreach name [dict keys $strobe_point] {
-        set text "$name [format %.4g [dict get $strobe_point $name]] at the strobe"
-        if {!$sample} {
-            append text ", [format %.4g [dict get $settled $name]] settled"
-        }
-        bench::say $text
+        bench::say "$name [format %.4g [dict get $strobe_point $name]] at the strobe, [format %.4g [dict get $settled $name]] settled"
     }
+
+    # output time constant with the window held open
+    set tau [expr {[corebench::time_constant [dict get $balance split]] * 1e9}]
+    bench::say "output time constant [format %.3f $tau] ns, strobe [format %.3f $window] ns after EN"
 
     # the residual with the same code at the other temperature extremes
     foreach point $others {
@@ -134,7 +140,10 @@ if {[catch {
     }
 
     set worst [dict get $residuals $temperature]
-    set cross [search::worst [lmap point $others {dict get $residuals $point}]]
+    set cross {}
+    if {[llength $others]} {
+        set cross [search::worst [lmap point $others {dict get $residuals $point}]]
+    }
 } message]} {
     corebench::stop
     bench::fail $message
@@ -144,15 +153,15 @@ corebench::stop
 bench::say "[expr {([clock milliseconds] - $started) / 1000}] s, $corebench::trial_count transients"
 bench::figure offset_pre_mv $pretrim
 bench::figure offset_res_mv [expr {abs($worst)}]
-bench::figure offset_res_cross_mv [expr {abs($cross)}]
+if {$cross ne {}} {
+    bench::figure offset_res_cross_mv [expr {abs($cross)}]
+}
 bench::figure cal_code $code %d
 bench::figure cal_cycles [dict get $calibration cycles] %.1f
 bench::figure nearest_code $nearest %d
-bench::figure code_miss [expr {abs($code - $nearest)}] %d
-if {!$sample} {
-    bench::figure load_dev_pct [dict get $rows load_dev_pct]
-    bench::figure cm_dev_mv [dict get $rows cm_dev_mv]
-}
+bench::figure code_miss [expr {$code - $nearest}] %d
+bench::figure load_dev_pct [dict get $rows load_dev_pct]
+bench::figure cm_dev_mv [dict get $rows cm_dev_mv]
 bench::figure sat_margin_mv [dict get $rows sat_margin_mv]
 dict for {source margin} [dict get $rows margins] {
     bench::figure margin_${source}_mv $margin
@@ -167,6 +176,11 @@ foreach net {vbp vbu vop} {
 }
 bench::figure dl_drop_mv [expr {[dict get $balance drop] * 1e3}]
 bench::figure strobe_delay_ns $window
+bench::figure tau_ns $tau
+dict for {net value} $wiring {
+    bench::figure wiring_${net}_ff $value
+}
+bench::figure strobe_tau_ratio [expr {$window / $tau}]
 dict for {point residual} $residuals {
     bench::figure [figure_name $point] $residual
 }

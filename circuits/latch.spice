@@ -1,5 +1,5 @@
 * StrongARM latch with SR output stage
-.subckt latch INP INN CLK Q QB VDD VSS
+.subckt latch INP INN CLK VBN Q QB VDD VSS
 
 * clocked tail
 XMT T CLK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -12,6 +12,15 @@ XMT T CLK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.5
 * X1 and X2 down on the drawn core.
 XMI1 X1 INP T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI2 X2 INN T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail keeper, two halves of about 0.5 uA from VBN
+* While CLK is low the input pair follows its gates onto the tail and this
+* small sink settles it there within a few ns. Left to the pair's leakage alone
+* the tail crept up for microseconds after each strobe, so the latch's offset
+* followed the time since the last decision: a read after a long idle tripped
+* about half a step away from calibration decisions 20 ns apart.
+XMK1 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMK2 T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * regenerative pair
 * Short channels, because the dac bench's trip searches come within 0.05 mV

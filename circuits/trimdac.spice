@@ -1,5 +1,5 @@
 * Trim DAC with common-mode sink and half-step cell
-.subckt trimdac T4 T3 T2 T1 T0 CAL OUTP OUTN VBU VBS VDD VSS
+.subckt trimdac T4 T3 T2 T1 T0 CAL OUTP OUTN VBU VBS VBC VDD VSS
 
 * binary-weighted units of IREF/24, w 1 l 4 each, in strong inversion
 * The area holds the 15 to 16 carry within about 0.15 LSB at one sigma.
@@ -25,23 +25,22 @@ XUH DH VBU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 * Both outputs then carry the same drain capacitance at every code. Without
 * them the latch's kickback at the strobe split unequally between the outputs
 * and added a code-dependent offset, 10 % of the trim at the end codes.
-XV4_1 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV4_2 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV4_3 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV4_4 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV4_5 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV4_6 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV4_7 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV4_8 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV3_1 E3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV3_2 E3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV3_3 E3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV3_4 E3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV2_1 E2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV2_2 E2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XV1_1 E1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* The dummies need no unit granularity, so each bit has a few long fingers,
+* sized so that its dummy node carries the capacitance of its unit node with
+* the wiring of both included.
+XV4_1 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=4 ad=1.015 as=2.03 pd=7.29 ps=14.58
+XV4_2 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=4 ad=1.015 as=1.015 pd=7.29 ps=7.29
+XV4_3 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=4 ad=1.015 as=1.015 pd=7.29 ps=7.29
+XV4_4 E4 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=4 ad=1.015 as=2.03 pd=7.29 ps=14.58
+XV3_1 E3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=4 ad=0.725 as=1.45 pd=5.29 ps=10.58
+XV3_2 E3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=4 ad=0.725 as=1.45 pd=5.29 ps=10.58
+XV2_1 E2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XV2_2 E2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XV1_1 E1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XV1_2 E1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XV0 E0 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVH EH VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVH_1 EH VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XVH_2 EH VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 * steering by code alone, a set bit sends its units to OUTP
 * The units and sinks run all the time. Outside the window the held outputs
@@ -74,40 +73,22 @@ XSH OUTN CALB DH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XSD VSS CAL DH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRHP OUTP CALB EH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* common-mode sinks, 31 sink units (15.5 DAC units) a side
+* common-mode sinks, 31 sink units (15.5 DAC units) a side, behind a cascode
 * They take back the units' common-mode current, so each load keeps 20 % of its side.
-XKP1 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP2 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP3 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP4 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP5 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP6 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP7 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP8 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP9 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP10 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP11 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP12 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP13 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP14 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP15 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKP16 OUTP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKN1 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN2 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN3 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN4 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN5 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN6 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN7 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN8 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN9 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN10 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN11 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN12 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN13 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN14 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN15 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XKN16 OUTN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each finger is 7.75 um wide, in the bin of the bias block's w 8 reference
+* fingers, because a narrower finger would mirror a different current. The
+* cascode at the tail cascode's current density keeps the sink drains and
+* their wiring off the outputs.
+XKP1 KP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=7.75 l=4 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+XKP2 KP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=7.75 l=4 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+XKP3 KP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=7.75 l=4 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+XKP4 KP VBS VSS VSS sky130_fd_pr__nfet_01v8 w=7.75 l=4 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+XKN1 KN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=7.75 l=4 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+XKN2 KN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=7.75 l=4 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+XKN3 KN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=7.75 l=4 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+XKN4 KN VBS VSS VSS sky130_fd_pr__nfet_01v8 w=7.75 l=4 ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+XKCP OUTP VBC KP VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XKCN OUTN VBC KN VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * bit complements
 XI4N T4B T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

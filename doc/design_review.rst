@@ -285,10 +285,9 @@ Third review, after the drawn core
 ----------------------------------
 
 The drawn core's netlists, extraction and runs were reviewed with a scratch
-operating-point deck of the bias over 20 mismatch samples. The findings on
-the bias, the window and the drawing (R27 to R34, R36 and R37) are taken up
-with the ratio-matched bias and the redrawn core, and no test covers them
-yet. This table holds the finding already fixed.
+operating-point deck of the bias over 20 mismatch samples. R29, R30, R33, R34
+and R36 are carried by the redraw of the core and the supply-current work, and
+their rows stay open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +299,66 @@ yet. This table holds the finding already fixed.
      - Severity
      - Fix
      - Covered by
+   * - R27
+     - The load current is a small difference of two badly matched mirrors.
+     - I_T from 2.72 to 6.15 uA and each load from 1.5 to 15.6 uA over 20
+       samples at tt, with single 1 um^2 references.
+     - serious
+     - The bias is rebuilt from series-parallel composites of the unit: a
+       16-unit reference, a 16-unit VBP diode fed by its own copy of the
+       reference, a long core mirror and 0.16 V across the core resistor.
+     - bias_current_match (bias_match deck, 20 samples at every corner),
+       which prints each side's load and their spread.
+   * - R28
+     - No row saw a mismatch sample's window.
+     - core_cal copied a sample's strobe point into its settled figures.
+     - serious
+     - core_cal takes each sample's settled point in its own ngspice
+       process, with the timer's outputs and the lines held through 1 Ohm.
+     - window_load_current_samples and window_common_mode_samples (core_cal,
+       20 samples at every corner).
+   * - R29
+     - The drawn outputs carry twice the planned capacitance.
+     - 73 fF of wiring on each output, most of it on the sink rows.
+     - serious
+     - The sinks stand behind one cascode a side as four long fingers, and
+       the DAC dummies are long fingers. The wiring fell to 46.7 and 47.0 fF.
+       The compact redraw is still to come.
+     - core_op prints each output's wiring and time constant. No row holds
+       the wiring yet.
+   * - R30
+     - The load's transconductance is a fifth of the pair's.
+     - tau near 2 ns against a strobe 0.9 to 1.7 ns after EN.
+     - serious
+     - Not fixed. core_cal and core_op now measure the time constant from a
+       small step with the window held open.
+     - tau_ns and strobe_tau_ratio, printed. t_read.
+   * - R31
+     - Nodes behind conducting switches ride on the outputs.
+     - AN, AP, the D and E nodes and the half-step node add 30 to 70 fF.
+     - serious
+     - The measured time constant counts them.
+     - tau_ns, printed by core_cal and core_op.
+   * - R32
+     - A 1% ratio budget cannot be met by the bias alone.
+     - The auxiliary arrays leave each load about 10% sigma with a perfect
+       bias.
+     - serious
+     - The row holds I_T only and prints the load spread. Saturation is
+       judged without mismatch and printed for each sample.
+     - bias_current_match, window_saturation, core_cal's margin figures.
+   * - R33
+     - The supply budget cannot be reached by removing wiring.
+     - The schematic already drew 152.0 uA.
+     - serious
+     - Not taken up yet.
+     - supply_current.
+   * - R34
+     - The results table showed the smallest offset before trim as the worst.
+     - 0.184 mV at tt against about 13 mV in the plot of the same run.
+     - minor
+     - Not taken up yet.
+     - None yet.
    * - R35
      - CI ran past the landing's limit.
      - A clean clone of commit 4aea77b spent 7,365 s in the read-path rows
@@ -310,3 +369,20 @@ yet. This table holds the finding already fixed.
        searches start from the latch threshold of the last search, old plots
        are dropped, and the DAC fault is aimed at the model bench.
      - CI time and each bench's CPU minutes in the README.
+   * - R36
+     - The drawn core is far larger than the column it reads.
+     - sense_core.area_um2 = 27,292.
+     - serious
+     - Not taken up yet. The long fingers and the latch keeper brought it to
+       31,720.
+     - sense_core.area_um2, printed by the sense core's configuration.
+   * - R37
+     - The calibration rounded one code high.
+     - One code above the nearest in 55 of 100 samples.
+     - serious
+     - The latch's tail floated while its clock was low and recharged for
+       microseconds through the input pair, so a read after a long idle saw
+       another offset than the calibration's decisions 20 ns apart. A small
+       keeper from VBN settles the tail within a few ns.
+     - calibration_miss (mean signed miss over core_cal's 20 samples at every
+       corner).

@@ -414,6 +414,92 @@ than the single-finger reference unit it is meant to copy. In the bias, one
 nf=20 device carried 16 % more current than twenty separate W 0.5 units.
 Mirrors now use separate devices, or fingers of exactly the reference width.
 
+Load current set by single-unit references
+------------------------------------------
+Each load carries 2 I_T as the difference of 10 I_T through the pair and
+8 I_T through its auxiliary source, so it moves by five times any error of
+the tail-to-auxiliary ratio. With a single 1 um^2 reference device, a single
+VBP diode and about 0.1 V across the core resistor, a bias deck over 20
+samples at tt gave I_T from 2.72 to 6.15 uA and each load from 1.5 to 15.6
+uA. The bias is now built from series-parallel composites of the units, each
+level in a well of its own tied to its source, because shared wells moved a
+3 x 3 VBP composite 12 % away from an auxiliary unit. The reference is six
+levels of six pair units, the VBP diode (four levels of four auxiliary
+units) has a branch of its own fed by a copy of the reference, the core
+mirror is three long devices, and the core runs at 0.16 V across its
+resistor. A first cut with a four-by-four reference left I_T 10.59 % off in
+one sample at ss_cold. The composites conduct less at a given drain voltage
+than the single tail and auxiliary units, so the VBN copy carries one unit
+more than the reference and VBC sits about 110 mV higher, which brings the
+load back near 10 uA at tt. The nominal loads are then 3 to 7 % lower at
+the cold corners and 7 to 9 % higher at the hot ones than before. In the
+bias deck (``signoff sim signoff/read_path.toml bias_match --samples 20`` at
+the five corners, this tree) I_T now spreads 2.9 % (sigma) at tt and 3.7 %
+at ss_cold, and its largest deviation is 7.48 % (ss_cold sample 19). In 40
+scratch samples with mismatch in one part at a time, the preamplifier's own
+arrays gave each load 9.6 % and the bias 6.9 % at tt. Each level of parallel
+units is one instance with m and mult set to its count, which keeps the
+kit's mismatch of the sum and cuts the bias from 117 to 39 devices in every
+core trial.
+
+Latch offset followed the time since the last strobe
+----------------------------------------------------
+The StrongARM tail floats while LCLK is low, and only the input pair's
+leakage recharges it. It sits at 1.03 V in a DC operating point, at 0.79 V
+10 ns after a strobe and 0.93 V after 400 ns, and its level at the strobe
+moves the latch's offset. Every core trial starts from a DC operating point,
+which is a read after a long idle, while the calibration decides every
+20 ns. At tt the two trip points differed by 0.7 to 1.5 mV of split, about
+half a step, and the calibrated code lay one above the code nearest zero in
+55 of 100 samples (R37). The half-step cell was checked on the way: it moves
+the trip point by 0.42 to 0.55 of a step with the right sign. A keeper of
+about 1 uA from VBN (two halves of W 0.42, L 4) now lets the pair settle the
+tail within a few ns while LCLK is low. On the same extraction and mismatch
+draw (the keeper added after every other device, tt samples 3 and 4), the
+residual went from -1.09 to -0.28 mV and from -1.59 to 0.02 mV, and both
+samples then calibrated to the code nearest zero. Two resets were tried first
+and dropped. A p reset of the tail to VDD cut the pair off until the tail
+fell, and the drawn core decided against a 15 mV split at ff_hot in the sense
+core's own bench. An n reset from VDD through a local clock inverter left the
+tail at VDD after a long idle, since nothing loads it, and decided wrongly at
+tt.
+
+Equalizer charge lifts the outputs at EN (open)
+-----------------------------------------------
+The output equalizer (two lvt halves of W 2) releases its channel charge into
+both outputs as EN rises. On the extraction with the cascoded sinks the
+outputs jump about 40 mV at EN at tt and fs_hot, and the loads, with a time
+constant near 2 ns, have not taken it off by the strobe 1.1 ns later. A dummy
+of half the equalizer's width on each output, turned on by a local inverse of
+EN, was tried. In core_op (no mismatch) the common mode at the strobe against
+its settled value went from 59.6 to 44.8 mV at tt, 98.7 to 91.0 mV at
+fs_hot, 95.1 to 79.0 mV at ff_hot and 38.0 to 12.6 mV at ss_cold, but from
+3.2 to 32.0 mV at sf_cold. The drawing placed the inverter in the row of
+small n devices, which put 55 fF of wiring on EN (2.5 fF before) and 84 fF on
+its complement. EN then rose over 0.5 ns instead of 0.1 ns, the window opened
+0.2 ns later against the same strobe, and the column bench at tt drew 253.9 uA
+(sense core 102.6 uA, timer 74.0 uA). The dummies were taken out again, and
+the cancellation waits for the compact redraw, where the inverter can stand
+beside the equalizer.
+
+Loads and auxiliary sources turn on just before EN (open)
+---------------------------------------------------------
+The timer drops PRE_EN_B half way from PRE_EN to EN, so that the auxiliary
+sources never push the held outputs up before the tail has pulled the pair's
+common source down. On the extraction at tt, PRE_EN rises at 1.0 ns and the
+common source falls from its rest level of 1.27 V to 0.85 V over the next
+0.5 ns, but PRE_EN_B falls only 0.4 ns before EN. AN and AP, which rest at
+VDD behind their open enables, then dump their charge into the outputs
+(AN falls from 1.80 to 1.41 V), and the outputs rise from 1.23 to 1.33 V just
+as the window opens. With a time constant near 1.9 ns the outputs still sit
+45 mV over their settled level at the strobe (core_op at tt), and the load
+carries 31 % less than its settled current. Before this commit the same
+window row passed at tt only because VOP then lay 81 mV under the settled
+level and the two errors cancelled. The common source and the AN and AP nodes
+have to rest at their window levels, and the output time constant has to
+come down, which is the redraw of the sense core. The window rows stand in
+``signoff/pending``.
+
 Attempts on rows not met
 ------------------------
 Each attempt names what was changed, the figure it gave and the run that gave

@@ -129,7 +129,7 @@ set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 # Rows
 
 # Twin nets, swapped in a mirrored half
-set twin_of [dict create OUTP OUTN XPRE_AP XPRE_AN XPRE_LP XPRE_LN INN INP]
+set twin_of [dict create OUTP OUTN XPRE_AP XPRE_AN XPRE_LP XPRE_LN INN INP XDAC_KP XDAC_KN]
 foreach bit {4 3 2 1 0 H} {dict set twin_of XDAC_D$bit XDAC_E$bit}
 foreach {a b} {XLAT_X1 XLAT_X2 XLAT_LA XLAT_LB XLAT_SA XLAT_SB Q QB XLAT_QP1 XLAT_RP1} {
     dict set twin_of $a $b
@@ -164,24 +164,34 @@ proc mirrored_units {model w l right half source gate_of} {
     return [seg $model $w $l $strips $gates]
 }
 
-# DAC units on the right, their off dummies mirrored on the left
+# DAC units
 # Each bit keeps to one column band, so its node stays short.
 set dac_gates [dict create]
 foreach bit {4 3 2 1 0 H} {
     dict set dac_gates XDAC_D$bit VBU
-    dict set dac_gates XDAC_E$bit VDD
 }
-proc dac_row {right {half ""}} {
+proc dac_row {units half dummy} {
     global pfet dac_gates
     set drains {}
-    foreach unit $right {lappend drains XDAC_$unit}
+    foreach unit $units {lappend drains XDAC_$unit}
     if {$half ne ""} {set half XDAC_$half}
-    return [ended [list [mirrored_units $pfet 1 4 $drains $half VDD $dac_gates]] VDD]
+    return [ended [concat $dummy [list [unit_segment $pfet 1 4 $drains VDD $dac_gates $half]]] VDD]
 }
-set row_spec(units1) [list p [dac_row {D4 D4 D3 D2} D0]]
-set row_spec(units2) [list p [dac_row {D4 D4 D3 D2} DH]]
-set row_spec(units3) [list p [dac_row {D4 D4 D3 D1}]]
-set row_spec(units4) [list p [dac_row {D4 D4 D3}]]
+
+# Off dummies of the DAC units
+# The dummies of the three small bits stand in the row of their units. Those
+# of the three large bits have long fingers in a row of their own above the
+# units, so that their trunks run about the length of their twins'.
+set row_spec(units1) [list p [dac_row {D4 D4 D3 D2} D0 [list [single $pfet 1 4 VDD VDD XDAC_E0]]]]
+set row_spec(units2) [list p [dac_row {D4 D4 D3 D2} DH [list [seg $pfet 2 4 {VDD XDAC_EH VDD} {VDD VDD}]]]]
+set row_spec(units3) [list p [dac_row {D4 D4 D3 D1} "" [list [seg $pfet 1 4 {VDD XDAC_E1 VDD} {VDD VDD}]]]]
+set row_spec(units4) [list p [dac_row {D4 D4 D3} "" {}]]
+set segs {}
+foreach {bit w} {2 2 3 5} {
+    lappend segs [seg $pfet $w 4 [list VDD XDAC_E$bit VDD] {VDD VDD}]
+}
+lappend segs [seg $pfet 7 4 {VDD XDAC_E4 VDD XDAC_E4 VDD} [lrepeat 4 VDD]]
+set row_spec(dummies) [list p [ended $segs VDD]]
 
 # Build a row from its right half, given from the axis outward
 # A segment listed in lone has no twin, so its mirror is a dummy on the rail.
@@ -266,6 +276,7 @@ set row_spec(latch_p) [list p [reversed $segs]]
 # Latch input pair, regenerative pair, buffers, SR stage and tail, mirrored
 # The low-threshold and plain devices alternate here, so the segments stand further apart.
 set segs [list [dummy $nfet 0.42 0.15 VSS]]
+lappend segs [single $nfet 0.42 4 XLAT_T VBN VSS]
 lappend segs [single $nfet_lvt 4 0.5 XLAT_X1 OUTP XLAT_T]
 lappend segs [single $nfet_lvt 1 0.15 XLAT_LA XLAT_LB XLAT_X1]
 lappend segs [single $nfet 0.84 0.15 XLAT_SA XLAT_LA VSS]
@@ -278,6 +289,7 @@ lappend segs [single $nfet 0.84 0.15 VSS XLAT_SA QB]
 lappend segs [single $nfet 0.84 0.15 VSS XLAT_LB XLAT_SB]
 lappend segs [single $nfet_lvt 1 0.15 XLAT_X2 XLAT_LA XLAT_LB]
 lappend segs [single $nfet_lvt 4 0.5 XLAT_T OUTN XLAT_X2]
+lappend segs [single $nfet 0.42 4 VSS VBN XLAT_T]
 lappend segs [dummy $nfet 0.42 0.15 VSS]
 set row_spec(latch_n) [list n [reversed $segs] 1.0]
 
@@ -295,15 +307,19 @@ set row_spec(small_n) [list n $segs]
 # Input pair, common centroid over two rows
 # A fingers are XMP (OUTN, INP), B fingers XMN (OUTP, INN). Each row holds
 # five of each as A B B A A B B A A B, and the second row swaps A and B.
-proc pair_row {a b ga gb} {
+proc pair_segment {a b ga gb} {
     global nfet
     set s XPRE_S
     set strips [list $a $s $b $s $a $s $b $s $a $s $b]
     set gates [list $ga $gb $gb $ga $ga $gb $gb $ga $ga $gb]
-    return [ended [list [seg $nfet 1 1 $strips $gates]] VSS]
+    return [seg $nfet 1 1 $strips $gates]
 }
-set row_spec(pair1) [list n [pair_row OUTN OUTP INP INN]]
-set row_spec(pair2) [list n [pair_row OUTP OUTN INN INP]]
+
+# Sink cascodes at the ends of the first pair row
+# Their drains then join the output buses of the pair's own channel.
+set row_spec(pair1) [list n [ended [list [single $nfet 1.3 0.5 XDAC_KN VBC OUTN] \
+    [pair_segment OUTN OUTP INP INN] [single $nfet 1.3 0.5 OUTP VBC XDAC_KP]] VSS]]
+set row_spec(pair2) [list n [ended [list [pair_segment OUTP OUTN INN INP]] VSS]]
 
 # Cascode and tail, each one interleaved segment
 set cascode_gates [dict create XPRE_S VBC]
@@ -311,19 +327,12 @@ set row_spec(cascode) [list n [ended [list [unit_segment $nfet 1 0.5 [lrepeat 10
 set tail_gates [dict create XPRE_T VBN]
 set row_spec(tail) [list n [ended [list [unit_segment $nfet 1 1 [lrepeat 10 XPRE_T] VSS $tail_gates]] VSS]]
 
-# Common-mode sinks, OUTP on the right and OUTN mirrored on the left
-# The fingers keep the schematic's 1 um, the width of the bias block's sink
-# units, because a wider finger falls in another model bin and mirrors a
+# Common-mode sinks in common centroid, on the cascode sources
+# The fingers keep the schematic's 7.75 um, in the model bin of the bias
+# block's reference fingers, because a finger in another bin mirrors a
 # different current.
-set sink_gates [dict create OUTP VBS OUTN VBS]
-proc sink_row {units {half ""}} {
-    global nfet sink_gates
-    return [ended [list [mirrored_units $nfet 1 4 [lrepeat $units OUTP] $half VSS $sink_gates]] VSS]
-}
-set row_spec(sinks1) [list n [sink_row 4]]
-set row_spec(sinks2) [list n [sink_row 4]]
-set row_spec(sinks3) [list n [sink_row 4]]
-set row_spec(sinks4) [list n [sink_row 3 OUTP]]
+set strips {VSS XDAC_KN VSS XDAC_KP VSS XDAC_KP VSS XDAC_KN VSS}
+set row_spec(sinks) [list n [ended [list [seg $nfet 7.75 4 $strips [lrepeat 8 VBS]]] VSS]]
 
 # Charge-cancelling capacitors, top plate first
 set row_spec(caps) [list cap [list {XPRE_VBN_CAP VBN PRE_EN_B 1.6} {XPRE_VBP_CAP VBP PRE_EN 1.3}]]
@@ -333,11 +342,11 @@ set row_spec(caps) [list cap [list {XPRE_VBN_CAP VBN PRE_EN_B 1.6} {XPRE_VBP_CAP
 # below. A flipped row faces the row above and shares its strip channel, so
 # the DAC units, the latch halves and the input pair each meet on one channel.
 # The latch rows lead their gates to the strip side as well.
-set flipped {units2 units4 auxiliary latch_n pair2}
+set flipped {units2 units4 auxiliary latch_n pair2 sinks}
 set inward {latch_p latch_n}
 set rows {}
-foreach name {units1 units2 units3 units4 switches loads auxiliary latch_p
-              latch_n pair1 pair2 sinks1 sinks2 sinks3 sinks4 small_n cascode tail caps} {
+foreach name {dummies units1 units2 units3 units4 switches loads auxiliary latch_p
+              latch_n pair1 pair2 sinks small_n cascode tail caps} {
     lassign $row_spec($name) kind segs gap
     set in [expr {$name in $inward}]
     if {$gap eq ""} {set gap [expr {$in ? 1.0 : $seg_gap}]}
@@ -525,7 +534,7 @@ set row_total $row_index
 
 # Pairs that must see the same wiring
 # left_nets names the members that stand on the OUTN side of the axis.
-set twins {{OUTN OUTP} {INP INN} {XPRE_AN XPRE_AP} {XPRE_LN XPRE_LP}}
+set twins {{OUTN OUTP} {INP INN} {XPRE_AN XPRE_AP} {XPRE_LN XPRE_LP} {XDAC_KN XDAC_KP}}
 foreach bit {4 3 2 1 0 H} {lappend twins [list XDAC_D$bit XDAC_E$bit]}
 lappend twins {XLAT_QP1 XLAT_RP1} {Q QB} {XLAT_SA XLAT_SB} {XLAT_LA XLAT_LB} {XLAT_X1 XLAT_X2}
 set sensitive [concat {*}$twins]
@@ -533,8 +542,9 @@ set sensitive [concat {*}$twins]
 # Bias nets keep two empty tracks from their neighbours
 # A bus beside the falling PRE_EN_B carried VBP 40 mV down as the window opened.
 set bias_nets {VBP VBN VBC VBS VBU VOP}
-set left_nets {OUTN INP XPRE_AN XPRE_LN XLAT_X2 XLAT_LB XLAT_SB XLAT_RP1 QB}
-foreach bit {4 3 2 1 0 H} {lappend left_nets XDAC_E$bit}
+set left_nets {OUTN INP XPRE_AN XPRE_LN XDAC_KN XLAT_X2 XLAT_LB XLAT_SB XLAT_RP1 QB}
+# The MSB units stand left of the axis, so D4 takes the left trunk
+foreach bit {3 2 1 0 H} {lappend left_nets XDAC_E$bit}
 set partner {}
 foreach pair $twins {
     lassign $pair first second
@@ -677,8 +687,11 @@ proc share {candidates from_above from_below} {
         lappend order $next
         set left [lsearch -all -inline -not -exact $left $next]
     }
+    # Twins share alike where both meet the channel
+    set present [nets_of [concat $from_above $from_below]]
     foreach pair $twins {
         lassign $pair first second
+        if {$first ni $present || $second ni $present} continue
         if {($first in $order) != ($second in $order)} {
             set order [lsearch -all -inline -not -regexp $order "^($first|$second)\$"]
         }

@@ -524,6 +524,36 @@ proc bench::inner_node {netlist cell prefix path} {
     return "$prefix.[string tolower $path]"
 }
 
+# wiring capacitance of one net of a flat cell, the sum of its capacitors to every other net, in F
+proc bench::wiring {netlist cell net} {
+    set cells [bench::subcircuits $netlist]
+    set key [string tolower $cell]
+    if {![dict exists $cells $key]} {
+        error "netlist: no subcircuit $cell in the simulated netlist"
+    }
+    set net [string tolower $net]
+    set total 0.0
+    set count 0
+    foreach words [dict get $cells $key lines] {
+        if {![string match -nocase c* [lindex $words 0]]} {
+            continue
+        }
+        if {$net ni [string tolower [lrange $words 1 2]]} {
+            continue
+        }
+        set value [lindex $words 3]
+        if {![string is double -strict $value]} {
+            error "netlist: capacitor [lindex $words 0] of $cell has the value '$value'"
+        }
+        set total [expr {$total + $value}]
+        incr count
+    }
+    if {!$count} {
+        error "netlist: no capacitor on $net in $cell"
+    }
+    return $total
+}
+
 # vectors of one device parameter of a cell, schematic or extracted
 # Returns pairs of vector and sign, the scale from their sum to the one
 # schematic device, and how bench::combine joins them. The sign marks a finger

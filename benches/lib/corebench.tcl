@@ -122,13 +122,22 @@ proc corebench::deck_body {context library saves latch_nodes} {
     append body "Xcalsw cal_d rel_d pre_en pre_en_b pre_b dl dlb vdd 0 calsw\n"
     append body "Xcore dl dlb trim4 trim3 trim2 trim1 trim0 cal_d pre_en pre_en_b en lclk vbn vbc vbp vbu vbs vop q qb vdd 0 sense_core\n\n"
 
-    append body "* Latch decision, the difference of its buffered nodes\n"
-    append body "Bdecision decision 0 V=v([lindex $latch_nodes 0])-v([lindex $latch_nodes 1])\n\n"
+    append body "* Window hold for the settled operating point\n"
+    append body "* The resistors drop to 1 Ohm only for the settled point and the time constant,\n"
+    append body "* where they hold the timer's outputs and the lines over their own drivers.\n"
+    foreach {net level} [list pre_en $vdd pre_en_b 0 en $vdd lclk 0 dl $vdd dlb $vdd] {
+        append body "Vheld_$net held_$net 0 PWL(0 $level 1 $level)\nRheld_$net $net held_$net 1e12\n"
+    }
+    append body "\n"
+
+    append body "* Latch decision, the difference of its buffered nodes, and the preamplifier's output split\n"
+    append body "Bdecision decision 0 V=v([lindex $latch_nodes 0])-v([lindex $latch_nodes 1])\n"
+    append body "Boutput output_split 0 V=v(xcore.outp)-v(xcore.outn)\n\n"
 
     append body "* A 100 GOhm shunt on every node lets the operating point converge after a\n"
     append body "* temperature change to -40 C, where the idle preamplifier nodes hang on leakage.\n"
     append body ".option klu rshunt=1e11\n"
-    append body ".save v(decision) v(vdd) v(dl) v(dlb) v(lclk) v(en) v(q) v(qb) v(sae) v(pre_b) v(rst_a) v(done_a) v(cal_a)"
+    append body ".save v(decision) v(output_split) v(vdd) v(dl) v(dlb) v(lclk) v(en) v(q) v(qb) v(sae) v(pre_b) v(rst_a) v(done_a) v(cal_a)"
     append body " v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vreference_meter)"
     foreach item $saves {
         append body " $item"
@@ -708,7 +717,7 @@ proc corebench::op_quantities {} {
         outp_v {node v(xcore.outp)} outn_v {node v(xcore.outn)} vbp_v {node v(vbp)} vbu_v {node v(vbu)} \
         vop_v {node v(vop)} vbn_v {node v(vbn)} vbc_v {node v(vbc)} tail_ua {device xpre.xmt1 id}]
     foreach {name path} {pair_p xpre.xmn1 pair_n xpre.xmp1 tail xpre.xmt1 cascode xpre.xmc1 \
-            aux_p xpre.xap1 aux_n xpre.xan1 unit xdac.xu4_1 sink xdac.xkp1} {
+            aux_p xpre.xap1 aux_n xpre.xan1 unit xdac.xu4_1 sink xdac.xkp1 sink_cascode xdac.xkcp} {
         dict set quantities ${name}_vds [list device $path vds]
         dict set quantities ${name}_vdsat [list device $path vdsat]
     }
@@ -762,37 +771,74 @@ proc corebench::window_point {drive} {
     return $result
 }
 
-# the settled operating point with the window held open, from a DC analysis in its own process
-# Held enables stand in for the timer here only, so the currents are those of a
-# window that never closes. The inputs sit at the trip split about VDD.
-proc corebench::settled {context code split} {
+# hold the window open and the lines at a split about VDD, or release them
+# The holds overpower the timer and calsw through 1 Ohm, so the core sees the
+# window's levels while every device keeps this process's mismatch.
+proc corebench::hold_window {on {split 0.0} {step 0.0} {at 0.0}} {
+    variable context
     set vdd [dict get $context vdd]
-    set body "* Settled operating point\n"
-    append body "Vdd vdd 0 $vdd\nVbench bench 0 $vdd\nVreference reference 0 1.2\n"
-    append body "XRreference reference reference_meter 0 sky130_fd_pr__res_high_po w=0.35 l=119.5\n"
-    append body "Vreference_meter reference_meter 0 0\nFreference bench iref Vreference_meter 1\n"
-    append body "Vdl dl 0 [expr {$vdd + $split / 2.0}]\nVdlb dlb 0 [expr {$vdd - $split / 2.0}]\n"
-    append body "Vpre_en pre_en 0 $vdd\nVpre_en_b pre_en_b 0 0\nVen en 0 $vdd\nVlclk lclk 0 0\nVcal cal 0 0\n"
-    foreach bit {4 3 2 1 0} {
-        append body "Vtrim$bit trim$bit 0 [expr {(($code >> $bit) & 1) * $vdd}]\n"
+    foreach net {pre_en pre_en_b en lclk dl dlb} {
+        corebench::alter "rheld_$net = [expr {$on ? 1 : 1e12}]"
     }
-    append body "Xbias iref vbn vbc vbp vbu vbs vop vdd 0 bias\n"
-    append body "Xcore dl dlb trim4 trim3 trim2 trim1 trim0 cal pre_en pre_en_b en lclk vbn vbc vbp vbu vbs vop q qb vdd 0 sense_core\n"
-    set deck [bench::deck $context settled.cir "* Settled operating point" $body]
-    set chan [spicepipe::start $deck]
-    set result [dict create]
-    if {[catch {
-        spicepipe::run $chan "op"
-        dict for {name found} [corebench::op_vectors] {
-            set values [lmap pair [dict get $found vectors] {spicepipe::value $chan [lindex $pair 0]}]
-            dict set result $name [bench::combine $found $values]
+    foreach {net sign} {dl 1 dlb -1} {
+        set before [expr {$vdd + $sign * $split / 2.0}]
+        set after [expr {$vdd + $sign * ($split + $step) / 2.0}]
+        if {$step == 0.0} {
+            set points [list 0 $before 1 $before]
+        } else {
+            set points [list 0 $before $at $before [expr {$at + 10e-12}] $after 1 $after]
         }
-    } message]} {
-        spicepipe::stop $chan
-        error "corebench: settled operating point failed: $message"
+        corebench::alter "@vheld_$net\[pwl\] = [corebench::pwl $points]"
     }
-    spicepipe::stop $chan
+}
+
+# the operating point quantities of a DC analysis with the window held open
+proc corebench::held_point {split} {
+    variable chan
+    corebench::hold_window 1 $split
+    spicepipe::run $chan "op"
+    set result [dict create]
+    dict for {name found} [corebench::op_vectors] {
+        set values [lmap pair [dict get $found vectors] {spicepipe::value $chan [lindex $pair 0]}]
+        dict set result $name [bench::combine $found $values]
+    }
     return $result
+}
+
+# the settled operating point of this sample with the window held open, at the trip split
+proc corebench::settled {split} {
+    if {[catch {corebench::held_point $split} result]} {
+        error "corebench: settled operating point failed: $result"
+    }
+    corebench::hold_window 0
+    return $result
+}
+
+# output time constant at the settled point, from a small differential step on the held lines
+# The output moves 63.2% of the way between the two operating points in one
+# time constant. The step is large enough for the transient's tolerances on
+# outputs near 1.3 V, and small against the pair's linear range.
+proc corebench::time_constant {split {step 4e-3}} {
+    variable chan
+    set before [corebench::held_point $split]
+    set after [corebench::held_point [expr {$split + $step}]]
+    set start [expr {[dict get $before outp_v] - [dict get $before outn_v]}]
+    set end [expr {[dict get $after outp_v] - [dict get $after outn_v]}]
+    if {abs($end - $start) < 0.5 * $step} {
+        error "corebench: the held outputs moved [format %.3g [expr {($end - $start) * 1e3}]] mV for a $step V step"
+    }
+    set at 0.2e-9
+    corebench::hold_window 1 $split $step $at
+    set level [expr {$start + (1.0 - exp(-1.0)) * ($end - $start)}]
+    set direction [expr {$end > $start ? "RISE" : "FALL"}]
+    set beyond [expr {$start + (1.0 - exp(-1.5)) * ($end - $start)}]
+    set condition [expr {$end > $start ? "v(output_split) > $beyond" : "v(output_split) < $beyond"}]
+    if {![corebench::transient 20e-9 50e-12 [list $condition]]} {
+        error "corebench: the held outputs did not settle within 20 ns of the step"
+    }
+    set crossing [spicepipe::measure $chan tau "WHEN v(output_split)=$level $direction=1"]
+    corebench::hold_window 0
+    return [expr {$crossing - $at - 5e-12}]
 }
 
 # compare the strobe with the settled point: load current, output common mode, saturation margins
@@ -817,7 +863,7 @@ proc corebench::op_rows {strobe settled} {
     set common [expr {([dict get $strobe outp_v] + [dict get $strobe outn_v]) / 2.0}]
     set settled_common [expr {([dict get $settled outp_v] + [dict get $settled outn_v]) / 2.0}]
     set margins [dict create]
-    foreach source {pair_p pair_n tail cascode aux_p aux_n unit sink} {
+    foreach source {pair_p pair_n tail cascode aux_p aux_n unit sink sink_cascode} {
         dict set margins $source [expr {(abs([dict get $strobe ${source}_vds]) - abs([dict get $strobe ${source}_vdsat])) * 1e3}]
     }
     return [dict create load_dev_pct $load_deviation \

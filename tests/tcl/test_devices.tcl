@@ -68,4 +68,17 @@ harness::near "suffix u" [bench::parameter {X0 a b c d m w=2u} w] 2e-6 1e-18
 harness::raises "refuse a garbled width" {bench::parameter {X0 a b c d m w=wide} w} {not a number}
 harness::raises "refuse a missing width" {bench::parameter {X0 a b c d m l=1} w} {has no w}
 
+# wiring of one net, summed over its capacitors
+set wired {
+.subckt core INP INN OUT VDD VSS
+X0 OUT INP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+Cw0 OUT VSS 2.5e-15
+Cw1 INP out 1.5e-15
+Cw2 INP INN 4e-15
+.ends core
+}
+harness::near "wiring of an output" [bench::wiring $wired core out] 4e-15 1e-20
+harness::raises "refuse a net without capacitors" {bench::wiring $wired core vdd} {no capacitor on vdd}
+harness::raises "refuse a garbled capacitor" {bench::wiring [string map {2.5e-15 2.5q} $wired] core out} {has the value}
+
 harness::finish

@@ -7,7 +7,7 @@ source [file join $harness::root benches lib corebench.tcl]
 proc point {load_p load_n outp outn {unit_vds 0.45}} {
     set values [dict create load_p_ua $load_p load_n_ua $load_n outp_v $outp outn_v $outn \
         vbp_v 0.67 vbu_v 0.57 vop_v 1.30 vbn_v 0.80 vbc_v 1.27 tail_ua 10e-6]
-    foreach source {pair_p pair_n tail cascode aux_p aux_n unit sink} {
+    foreach source {pair_p pair_n tail cascode aux_p aux_n unit sink sink_cascode} {
         dict set values ${source}_vds 0.40
         dict set values ${source}_vdsat 0.20
     }
