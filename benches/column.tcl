@@ -442,6 +442,17 @@ upvar #0 main_steps steps
 set supplies [lmap group [dict keys $groups] {string cat vdd_$group}]
 set body [list [dict get $metered text] [dut_text "PWL(0 0 ${ramp}n 1.2)" [dict get $metered name] $supplies]]
 lappend body "Vdd vdd_s 0 PWL(0 0 ${ramp}n {vdd})" "Rdd vdd_s vdd 0.1"
+
+# pace the power-up at 1 ns
+# The cells come out of the ramp barely apart, and the precharge then lifts
+# the bitlines by about 1 V in 10 ns. With the main run's 5 ns steps every
+# cell flipped there at sf_cold, where steps of 1 ns keep them all. The
+# source's breakpoints hold the steps to 1 ns until 100 ns after the ramp.
+set pace {}
+for {set t 0} {$t <= $ramp + 100} {incr t} {
+    lappend pace ${t}n [expr {($t % 2) * 1e-3}]
+}
+lappend body "Vpace pace 0 PWL([join $pace { }])" "Rpace pace 0 1e6"
 foreach group [dict keys $groups] {
     lappend body "Vmeter_$group vdd vdd_$group 0"
 }

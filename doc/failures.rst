@@ -500,6 +500,60 @@ have to rest at their window levels, and the output time constant has to
 come down, which is the redraw of the sense core. The window rows stand in
 ``signoff/pending``.
 
+Cells flipped by the power-up steps at sf_cold
+----------------------------------------------
+The column bench's main run steps up to 5 ns. At sf_cold the cells leave the
+supply ramp barely apart (0.44 and 0.31 V at 70 ns), and the precharge then
+lifts the bitlines by about 1 V within 10 ns. In the CI run of commit 74299b0
+every cell of every column flipped there, so column 0 no longer held its
+set-up pattern and the bench stopped without a value. The same deck run to
+300 ns with steps of 1 ns kept every cell. The main run now holds its steps
+to 1 ns until 100 ns after the ramp with a source of breakpoints, which costs
+about half a minute a corner.
+
+Core samples on the ratio-matched bias
+--------------------------------------
+The CI run of commit 74299b0 ran core_cal over 20 samples at every corner with
+the composite bias, the cascoded sinks and the latch keeper, each sample
+against its own settled point. At sf_cold and fs_hot, against the CI run of
+commit eaafa89 on the old bias:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure over 20 samples
+     - sf_cold
+     - fs_hot
+   * - Settled load current, side P
+     - 3.31 to 7.84 uA
+     - 11.5 to 20.1 uA
+   * - Strobe after EN
+     - 1.54 to 1.90 ns
+     - 0.82 to 0.93 ns
+   * - Output time constant, window held open
+     - 0.91 to 1.54 ns
+     - 1.67 to 2.17 ns
+   * - offset_residual
+     - 2.65 mV (11.48 mV before)
+     - 5.39 mV (3.95 mV before)
+   * - residual_after_temperature_change
+     - 9.31 mV (9.43 mV before)
+     - 15.9 mV (19.6 mV before)
+   * - Mean calibration miss
+     - -0.30 code
+     - 0.20 code
+
+The strobe now spreads over about 0.4 ns at the cold corners and 0.1 ns at
+the hot ones, against 0.90 to 1.49 ns at tt in the review's draw, because
+I_T holds within 3 %. The settled loads still spread by a factor of two,
+which is the preamplifier's own auxiliary arrays. The window rows over the
+samples miss at every corner, by 48 to 61 % of load current and up to
+112 mV of common mode, for the reasons in "Loads and auxiliary sources turn
+on just before EN". At fs_hot one sample's offset before trim lies near the
+end of the trim range, and the auxiliary sources are out of saturation at
+the strobe.
+
 Attempts on rows not met
 ------------------------
 Each attempt names what was changed, the figure it gave and the run that gave
@@ -675,5 +729,35 @@ named.
        2639 s on a clean clone of commit eaafa89 (2393 s and 313
        CPU-minutes for the read-path rows), so the margin under 45 minutes
        is not yet held from run to run.
+
+   * - bias_current_match
+     - Reference of four levels of four pair units, VBP diode on its own
+       branch, 0.16 V across the core resistor.
+     - 10.59 % at ss_cold sample 8 (``signoff sim signoff/read_path.toml
+       bias_match --samples 20`` at the five corners, working tree).
+   * - bias_current_match
+     - Reference of six levels of six units.
+     - 7.48 % at ss_cold sample 19, met at every corner (CI run of commit
+       74299b0).
+   * - calibration_miss
+     - Keeper on the latch's tail, two halves of W 0.42, L 4 from VBN.
+     - Met at sf_cold (-0.20) and fs_hot (-0.05) in a scratch run of the
+       working tree, and -0.30 at sf_cold, 0.15 to 0.25 at the other corners
+       in the CI run of commit 74299b0. Before it, tt samples 3 and 4 of the
+       same draw calibrated one code high.
+   * - window_common_mode
+     - Half-width dummies on the outputs against the equalizer's charge.
+     - 44.8 mV at tt from 59.6 mV, but 32.0 mV at sf_cold from 3.2 mV, and
+       the drawing's EN wiring made the supply 253.9 uA (core_op and column
+       at tt on the working tree). Taken out again.
+   * - ci_time
+     - Bias devices written as m and mult instances, core_op at its run
+       temperature only, the time-constant step ended at 1.5 time constants.
+     - 2908 s for ``.ci/run`` on a clean clone of commit 74299b0, which
+       failed on the column bench at sf_cold (see "Cells flipped by the
+       power-up steps at sf_cold") and on two rows that the pending list
+       did not yet hold (calibration_miss at sf_cold, and trim_range, which
+       had no value at ff_hot). The column bench took 113.5 CPU-minutes
+       against 90.8 and core_cal 157.3 against 150.2.
 
 The rows still missed are listed in ``signoff/pending`` with their figures.

@@ -15,7 +15,9 @@ Medlar-Sense is a self-calibrating SRAM read path for the embedded data memory o
 
 ## The sense window
 
-The preamplifier is biased only around each decision, and it reaches its operating point before the window opens. Between windows the outputs are held at VOP, which a replica of half a load and one pair unit makes in the bias block, the loads are opened at their sources, and the tail is off. On SAE or CAL_FIRE the timer raises PRE_EN, which turns the tail on while the data lines are still held at VDD, so the fall of the pair's common source lands on held lines. Half a phase later PRE_EN_B falls, which turns the loads and auxiliary sources on and releases the data lines. EN then opens the equalizer and the output holds, and the latch is strobed about 1.4 output time constants after EN. The window closes once the latch has decided. The DAC units and their common-mode sinks never switch, and MIM steps from the enables cancel the charge that the tail and auxiliary sources put on VBN and VBP.
+The preamplifier is biased only around each decision, and it is meant to reach its operating point before the window opens. Between windows the outputs are held at VOP, which a replica of the loads makes in the bias block, the loads are opened at their sources, and the tail is off. On SAE or CAL_FIRE the timer raises PRE_EN, which turns the tail on while the data lines are still held at VDD, so the fall of the pair's common source lands on held lines. Half a phase later PRE_EN_B falls, which turns the loads and auxiliary sources on and releases the data lines. EN then opens the equalizer and the output holds, and the latch is strobed about 1.1 ns after EN at tt. The window closes once the latch has decided. The DAC units and their common-mode sinks never switch, and MIM steps from the enables cancel the charge that the tail and auxiliary sources put on VBN and VBP. On the drawn core the outputs' time constant, measured with the window held open, is near 2 ns at tt and at the hot corners, so the strobe comes at about half a time constant there, and the outputs have not settled (see "The drawn core" below).
+
+Each load carries the difference between its side of the tail and its auxiliary source, a fifth of the side's current, so it moves by five times any error of the tail-to-auxiliary ratio. The bias therefore builds every device that sets that ratio or the core current from series-parallel composites of the preamplifier's own units: a reference of six levels of six pair units, a VBP diode of four levels of four auxiliary units on a branch of its own, and a long core mirror, with 0.16 V across the core resistor. The common-mode sinks of the DAC are four long fingers a side behind one cascode biased from VBC, so each output sees one drain. The latch's tail is held by a keeper of about 1 uA from VBN while the clock is low, so its offset does not depend on the time since the last decision.
 
 The timer's delays are current-starved stages biased from the core, so they follow the core current. The trim step is 2 I_unit / gm_pair, where the pair is made of the constant-gm core's reference device at its current per width and the DAC unit is IREF/24, so the step holds as the ratio of the core and reference resistors.
 
@@ -175,13 +177,14 @@ Each bench is run by `signoff` at each corner and sample, in its own folder, wit
 
 | Bench | Form | Figures | Runs | CPU minutes (longest run) |
 |---|---|---|---|---|
-| column | Tcl, whole read path from a VDD ramp, logic in d_cosim | t_read_ns, errors, split_mv, cal_cycles, idd_ua and its groups, and the project rows | 5 | 90.8 (21.6) |
-| core_cal | Tcl, sense core with timer, bias, calsw and logic | offset_pre_mv, offset_res_mv, offset_res_cross_mv, cal_code beside nearest_code, the operating point at the strobe | 5 x 20 | 150.2 (2.3) |
-| core_op | core_cal without mismatch | load_dev_pct, cm_dev_mv, sat_margin_mv against a DC operating point | 5 | 5.8 (1.2) |
-| core_psr | Tcl, as core_cal | ripple_shift_mv, cm_shift_mv | 5 x 5 | 43.4 (2.8) |
-| dac | Tcl, trip point at all 32 codes | step_mv, range_mv | 5 | 16.9 (4.4) |
-| model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) | 3.1 |
-| bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 | 1.1 |
+| column | Tcl, whole read path from a VDD ramp, logic in d_cosim | t_read_ns, errors, split_mv, cal_cycles, idd_ua and its groups, and the project rows | 5 | @COLUMN@ |
+| core_cal | Tcl, sense core with timer, bias, calsw and logic | offset_pre_mv, offset_res_mv, offset_res_cross_mv, cal_code beside nearest_code and their signed difference code_miss, the operating point at the strobe beside the sample's own settled point, tau_ns, strobe_delay_ns and each output's wiring | 5 x 20 | @CORE_CAL@ |
+| core_op | core_cal without mismatch, at the run temperature only | load_dev_pct, cm_dev_mv, sat_margin_mv against the settled point | 5 | @CORE_OP@ |
+| core_psr | Tcl, as core_cal | ripple_shift_mv, cm_shift_mv | 5 x 5 | @CORE_PSR@ |
+| dac | Tcl, trip point at all 32 codes | step_mv, range_mv | 5 | @DAC@ |
+| model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) | @MODEL@ |
+| bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 | @BIAS_START@ |
+| bias_match | ngspice deck, bias with the preamplifier's tail and auxiliary sources as loads, mismatch removed by alterparam for the nominal | it_dev_pct, it_ua, each side's load, load_spread_pct, vop_error_mv | 5 x 20 | @BIAS_MATCH@ |
 | noise | ngspice deck, `.noise` at the window's DC point | preamp_gain, input_noise_uv (an estimate) | by hand; signoff runs no bench that no row uses | |
 | logic | Tcl, Verilator testbench around the model and the Icarus reset test | failures, unknown_outputs | 1 | 0.2 |
 | flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 | 1.4 |
