@@ -398,6 +398,17 @@ when SAE fell, in a trial near balance (Q 0.82 V, QB 0.75 V). That second
 case was a strobe that came 0.1 ns before SAE fell, see "Late strobe cut
 short by the request"; the first is not yet explained.
 
+In the CI run of commit e1ffa5f the dac bench stopped the same way at ff_hot,
+at code 18, which leaves trim_step and trim_range without a value there. A
+scratch grid of trials on that run's netlist decided 0 up to a drive of 2.26
+mV, 1 from 2.35 to 2.91 mV, 0 at 3.10 mV and 1 again at 3.47 mV, while the
+preamplifier's output at the strobe rose steadily from 7.46 to 8.23 mV. The
+latch's threshold sits near 7.8 mV at the preamplifier's output there, and
+its decisions scatter within about 0.3 mV of it, which the trip search at a
+resolution of 0.05 mV of split meets. The floating latch tail is held by the
+keeper now, so that suspect is gone, and the decision still does not follow
+the input monotonically this close to balance.
+
 Bias start-up bench fell behind the references
 ----------------------------------------------
 The references of the bias were changed to the units the preamplifier and DAC
@@ -434,7 +445,7 @@ more than the reference and VBC sits about 110 mV higher, which brings the
 load back near 10 uA at tt. The nominal loads are then 3 to 7 % lower at
 the cold corners and 7 to 9 % higher at the hot ones than before. In the
 bias deck (``signoff sim signoff/read_path.toml bias_match --samples 20`` at
-the five corners, this tree) I_T now spreads 2.9 % (sigma) at tt and 3.7 %
+the five corners, in the CI run of commit e1ffa5f) I_T now spreads 2.9 % (sigma) at tt and 3.7 %
 at ss_cold, and its largest deviation is 7.48 % (ss_cold sample 19). In 40
 scratch samples with mismatch in one part at a time, the preamplifier's own
 arrays gave each load 9.6 % and the bias 6.9 % at tt. Each level of parallel
@@ -513,9 +524,10 @@ about half a minute a corner.
 
 Core samples on the ratio-matched bias
 --------------------------------------
-The CI run of commit 74299b0 ran core_cal over 20 samples at every corner with
+The CI run of commit e1ffa5f ran core_cal over 20 samples at every corner with
 the composite bias, the cascoded sinks and the latch keeper, each sample
-against its own settled point. At sf_cold and fs_hot, against the CI run of
+against its own settled point (the run of commit 74299b0 gave the same
+figures, since only the column bench changed between them). At sf_cold and fs_hot, against the CI run of
 commit eaafa89 on the old bias:
 
 .. list-table::
@@ -738,13 +750,21 @@ named.
    * - bias_current_match
      - Reference of six levels of six units.
      - 7.48 % at ss_cold sample 19, met at every corner (CI run of commit
-       74299b0).
+       e1ffa5f).
    * - calibration_miss
      - Keeper on the latch's tail, two halves of W 0.42, L 4 from VBN.
      - Met at sf_cold (-0.20) and fs_hot (-0.05) in a scratch run of the
        working tree, and -0.30 at sf_cold, 0.15 to 0.25 at the other corners
-       in the CI run of commit 74299b0. Before it, tt samples 3 and 4 of the
+       in the CI run of commit e1ffa5f. Before it, tt samples 3 and 4 of the
        same draw calibrated one code high.
+   * - offset_residual
+     - Ratio-matched bias, cascoded long-finger sinks and the latch keeper.
+     - 5.39 mV at fs_hot (sample 14), at most 2.65 mV at the other corners,
+       2.65 mV at sf_cold against 11.48 mV before (CI run of commit e1ffa5f).
+   * - residual_after_temperature_change
+     - The same.
+     - 15.9 mV at fs_hot (sample 12) and over 4 mV in 53 of 100 samples,
+       against 19.6 mV and 55 of 100 before (CI run of commit e1ffa5f).
    * - window_common_mode
      - Half-width dummies on the outputs against the equalizer's charge.
      - 44.8 mV at tt from 59.6 mV, but 32.0 mV at sf_cold from 3.2 mV, and
@@ -759,5 +779,11 @@ named.
        did not yet hold (calibration_miss at sf_cold, and trim_range, which
        had no value at ff_hot). The column bench took 113.5 CPU-minutes
        against 90.8 and core_cal 157.3 against 150.2.
+   * - ci_time
+     - The column bench's power-up paced at 1 ns.
+     - 2546 s for ``.ci/run`` on a clean clone of commit e1ffa5f, exit 0
+       (read-path rows 2305 s with about 304 CPU-minutes, faults 208 s).
+       Within 45 minutes, but the run of commit 74299b0 with the same core
+       benches took 2908 s.
 
 The rows still missed are listed in ``signoff/pending`` with their figures.

@@ -76,46 +76,50 @@ To override the trim, hold trim_force high and apply the code on trim_code. The 
 
 <!-- results table, written by doc/results_table.py -->
 
-Figures of the CI run of commit eaafa89 (.ci/run on a clean clone, sense core extracted), and for the sense core's own two rows the same CI run. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+Figures of the CI run of commit e1ffa5f. Each corner gives the worst run there, over every mismatch sample where the row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Wordline rise to latched data (t_read) | at most 3 ns | 1.662 | 2.625 | 1.275 | 2.604 | 1.402 | layout (sense core) | met |
-| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 1.649 (sample 14) | 1.385 (sample 10) | 2.774 (sample 5) | **11.48 (sample 15)** | 3.949 (sample 9) | layout (sense core) | missed |
+| Wordline rise to latched data (t_read) | at most 3 ns | 1.674 | 2.675 | 1.266 | 2.592 | 1.405 | layout (sense core) | met |
+| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 1.532 (sample 1) | 1.749 (sample 19) | 2.486 (sample 4) | 2.653 (sample 10) | **5.39 (sample 14)** | layout (sense core) | missed |
 | Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
-| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 55.22 | 55.06 | 53.18 | 52.04 | 54.47 | layout (sense core) | met |
-| Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV |  |  |  |  |  | layout (sense core) | no value |
-| Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV |  |  |  |  |  | layout (sense core) | no value |
+| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 54.42 | 55.69 | 53.75 | 53.91 | 54.51 | layout (sense core) | met |
+| Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV | 1.027 (sample 1) | 1.36 (sample 5) | 1.896 (sample 1) | 2.919 (sample 1) | 1.426 (sample 3) | layout (sense core) | met |
+| Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV | 0.4925 (sample 5) | 0.7005 (sample 1) | 0.869 (sample 1) | **3.991 (sample 1)** | 1.636 (sample 1) | layout (sense core) | missed |
 | Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | layout (sense core) | met |
-| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV | **2.203** | **2.117** | **2.421** | **3.882** | **2.855** | layout (sense core) | missed |
-| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV | 31.88 | 31.34 | 33.64 | 51.94 | 35.32 | layout (sense core) | met |
-| Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.6125 (ramp_us=1) | 0.5875 (ramp_us=1) | 0.3975 (ramp_us=1) | 0.4525 (ramp_us=1) | 0.4575 (ramp_us=1) | schematic | met |
+| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV |  |  |  |  |  | layout (sense core) | no value |
+| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV |  |  |  |  |  | layout (sense core) | no value |
+| Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.8375 (ramp_us=1) | 0.9125 (ramp_us=1) | 0.8325 (ramp_us=1) | 0.7375 (ramp_us=1) | 0.9725 (ramp_us=1) | schematic | met |
 | Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | layout (sense core) | met |
-| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **207.7** |  |  |  |  | layout (sense core) | missed |
-| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.2983 |  |  |  |  | layout (sense core) | met |
+| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **209.3** |  |  |  |  | layout (sense core) | missed |
+| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.419 |  |  |  |  | layout (sense core) | met |
 | Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 |  |  |  |  | configured | met |
 | Reset test in Icarus, outputs that are unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | configured | met |
 | Routing, DRC and antenna violations of the calibration logic after the stock flow (flow_violations) | at most 0 | 0 |  |  |  |  | configured | met |
 | Worst setup slack of the logic, slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 3.221 |  |  |  |  | configured | met |
 | Worst hold slack of the logic, slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.1595 |  |  |  |  | configured | met |
-| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported | 0.0975 (sample 3) | 0.1942 (sample 10) | 1.99 (sample 2) | 0.3947 (sample 4) | 2.836 (sample 2) | layout (sense core) | stretch, reported |
-| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV | 1.649 (sample 14) | 1.385 (sample 10) | **2.774 (sample 5)** | **11.48 (sample 15)** | **3.949 (sample 9)** | layout (sense core) | stretch, reported |
-| Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV |  |  |  |  |  | layout (sense core) | no value |
-| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV | **10.25 (sample 20)** | **11.6 (sample 20)** | **16.55 (sample 20)** | **9.431 (sample 20)** | **19.57 (sample 20)** | layout (sense core) | missed |
+| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported | 0.2595 (sample 5) | 0.7858 (sample 13) | 0.9515 (sample 19) | 0.8533 (sample 7) | 1.03 (sample 7) | layout (sense core) | stretch, reported |
+| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV | 1.532 (sample 1) | 1.749 (sample 19) | **2.486 (sample 4)** | **2.653 (sample 10)** | **5.39 (sample 14)** | layout (sense core) | stretch, reported |
+| Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV | **1.027 (sample 1)** | **1.36 (sample 5)** | **1.896 (sample 1)** | **2.919 (sample 1)** | **1.426 (sample 3)** | layout (sense core) | stretch, reported |
+| Tail unit current against the same run without mismatch (bias_current_match) | at most 10 % | 5.757 (sample 19) | 7.479 (sample 19) | 4.175 (sample 19) | 6.881 (sample 19) | 4.423 (sample 19) | schematic | met |
+| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV | **8.948 (sample 14)** | **10.84 (sample 16)** | **12.2 (sample 16)** | **9.309 (sample 16)** | **15.89 (sample 12)** | layout (sense core) | missed |
 | Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
-| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | 9.332 | 6.65 | 19.9 | **90.65** | **28.54** | layout (sense core) | missed |
-| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | 11.94 | 5.998 | **37.47** | **74.25** | **58.06** | layout (sense core) | missed |
-| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit and sink devices at the strobe (window_saturation) | at least 50 mV | 144.5 | 120 | **49.79** | **-105.7** | **-0.7954** | layout (sense core) | missed |
-| Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 16.07 | 20.7 | 14.04 |  |  | layout (sense core) | met |
+| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | **39.74** | **38.48** | **42.59** | 2.471 | **45.12** | layout (sense core) | missed |
+| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | **61.05** | **42.34** | **95.5** | 0.4261 | **98.96** | layout (sense core) | missed |
+| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit, sink and sink cascode devices at the strobe (window_saturation) | at least 50 mV | 201.5 | 167.8 | **1.762** | **-9.337** | **-27.44** | layout (sense core) | missed |
+| Load current at the strobe against the sample's own settled value, larger side (window_load_current_samples) | at most 20 % | **53.71 (sample 6)** | **48.64 (sample 6)** | **51.73 (sample 6)** | **61.13 (sample 1)** | **55.07 (sample 6)** | layout (sense core) | missed |
+| Output common mode at the strobe against the sample's own settled value (window_common_mode_samples) | at most 30 mV | **80.63 (sample 4)** | **52.74 (sample 4)** | **110.8 (sample 4)** | 24.85 (sample 12) | **111.6 (sample 15)** | layout (sense core) | missed |
+| Calibrated code less the code whose trip point lies nearest zero, mean over the samples (calibration_miss) | at most 0.25 code |  |  |  |  |  | layout (sense core) | met |
+| Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 16.31 | 17.84 | 14.47 |  |  | layout (sense core) | met |
 | Wrong decisions of the two cores, 10 mV input either way, code 16 (decision) | at most 0 | 0 | 0 | 0 |  |  | layout (sense core) | met |
 
 <!-- end of results table -->
 
-Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.63 ns, but its wiring makes its preamplifier slow: at sf_cold the outputs are still below their operating point when the latch samples them, and there the residual offset after calibration reaches 11.5 mV, the offset shift under supply ripple 6.95 mV and under a bitline common-mode step 8.00 mV (at most 2.37 mV and 0.99 mV at the other corners, over the 24 of 25 ripple runs that gave a value). At the other corners the residual is at most 3.95 mV, and at tt at most 1.65 mV. The residual after a temperature change from the calibration temperature to the other extreme reaches 19.6 mV, so recalibrate after a large temperature change.
+Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.68 ns, but its preamplifier is slow: its outputs settle with a time constant near 2 ns at tt and the hot corners, and at the strobe they still lie 40 to 110 mV from their settled level. The residual offset after calibration is at most 2.65 mV at tt, ss_cold, ff_hot and sf_cold, and reaches 5.39 mV at fs_hot, where one sample's offset before trim lies near the end of the trim range. The offset shift under supply ripple is at most 2.92 mV and under a bitline common-mode step 3.99 mV (sf_cold). The residual after a temperature change from the calibration temperature to the other extreme reaches 15.9 mV, so recalibrate after a large temperature change.
 
-The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset and its shifts at the corners named above, the trim step (2.12 to 3.88 mV against 2.0 mV), the supply current (207.7 uA against 150 uA), and three project rows on the preamplifier's operating point at the strobe.
+The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset at fs_hot, the bitline common-mode shift at sf_cold, the residual after a temperature change, the trim step (2.44 to 2.76 mV against 2.0 mV, and no value at ff_hot), the trim range at ff_hot (no value), the supply current (209.3 uA against 150 uA), the calibration's mean miss at sf_cold (-0.30 code against 0.25), and five project rows on the preamplifier's operating point at the strobe.
 
 ## Supply current
 
@@ -139,7 +143,7 @@ The noise bench takes the preamplifier at its DC operating point with the window
 
 ## Plots
 
-The first three plots are drawn by `doc/plots.py` (`make plots`) from the CI run of the results table, on the drawn core, and the layout picture by `layout/plot_layout.py` (`make png`) from the drawn core's GDS. The offset plot shows the magnitude of the input offset of each mismatch sample before trim and after calibration, and the read shows the second checkerboard read of the column bench at tt.
+The first three plots are drawn by `doc/plots.py` (`make plots`) from the CI run of the results table, on the drawn core, and the layout picture by `layout/plot_layout.py` (`make png`) from the drawn core's GDS. The offset plot shows the magnitude of the input offset of each mismatch sample before trim and after calibration, the trim transfer shows the trip point of every code at tt, ss_cold and fs_hot (the dac bench stopped on trials that were not monotonic at ff_hot), and the read shows the second checkerboard read of the column bench at tt.
 
 ![Offset before and after calibration](offset_trim.png)
 
@@ -154,8 +158,9 @@ The first three plots are drawn by `doc/plots.py` (`make plots`) from the CI run
 Every figure in the results table comes from a simulation in ngspice with the PDK's models, at the five corners of the table and with the mismatch samples that the specification asks for. Note the following limits.
 
 - The read path's rows are judged on the extracted layout of the sense core (wiring capacitance only, no wire resistance) in every bench that instantiates it, and on the schematics of the other blocks, with junction areas and estimated wire loads. No other block is drawn. The drawn core's wiring makes it slower than its schematic: its outputs settle with a time constant near 2 ns, so at sf_cold the preamplifier is not yet at its operating point when the latch samples it, and the offset, supply-ripple and common-mode rows miss there.
-- Mismatch is simulated on the sense core benches only (core_cal with 20 samples, core_psr with 5, at each corner). The column bench and the dac bench run without mismatch. The DAC's largest step over mismatch was run on the schematic only.
+- Mismatch is simulated on the sense core benches (core_cal with 20 samples, core_psr with 5, at each corner) and on the bias deck (bias_match with 20 samples at each corner). The column bench and the dac bench run without mismatch. The DAC's largest step over mismatch was run on the schematic only.
 - Noise is an estimate from `.noise`, as above. Transient simulations are noiseless, so a decision near balance is always repeatable in simulation, and the logic's majority vote is exercised with a model that gives disagreeing votes.
 - Antenna rules and metal density of the drawn core are not checked, and the core has no LEF view.
+- The bias block is a schematic of series-parallel composites. Each level of a composite sits in a well of its own tied to its source, so the n-channel levels need deep n-well when the block is drawn, and each level of parallel units is simulated as one instance whose m and mult equal its count.
 - The calibration logic is checked in simulation and through the stock flow, not in silicon timing with the read path.
 - Supply crossings outside the five corners are recorded in `doc/crossings.rst`. At the fast and hot corners with a 1.62 V supply the auxiliary sources and the tail cascode lose their headroom.
