@@ -20,7 +20,7 @@ logic: $(LOGIC_LIB)
 
 LAYOUT_GDS := $(BUILD)/gds/sense_core.gds
 PYTHON_EXE ?= python3
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 
 layout: $(LAYOUT_GDS)
 

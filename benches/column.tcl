@@ -94,12 +94,32 @@ proc pwl_points {name steps {edge 0.05}} {
     return [join $points { }]
 }
 
+# A kit buffer on the bench's own rail drives every digital input, so an input
+# that fights its own receiver shows, as it would behind a standard cell.
+# The wordline inputs keep 50 Ohm from the source, because the width of their
+# pulse of a few tens of ps sets the split. Behind a buf_2 or a buf_8 that
+# width lies where the wordline driver starts to pass the pulse, and the split
+# at sf_cold ran from 0.2 to 53 mV from read to read.
+set driver_cell sky130_fd_sc_hd__buf_2
+proc driver {name from node} {
+    global driver_cell
+    if {[string match wl_in* $node]} {
+        return "R$name $from $node 50"
+    }
+    return "Xdrive_$name $from 0 0 vdrive vdrive $node $driver_cell"
+}
+
+if {[catch {bench::kit_cell $driver_cell} driver_text]} {
+    bench::fail $driver_text
+}
+
 proc pwl {name node steps} {
-    return "V$name ${node}_s 0 PWL([pwl_points $name $steps])\nR$name ${node}_s $node 50"
+    return "V$name ${node}_s 0 PWL([pwl_points $name $steps])\n[driver $name ${node}_s $node]"
 }
 
 # times of one read starting at t with a wordline pulse of the given width (all ns)
-# The wordline rises as EN opens the window, en_delay after SAE. SAE stays high
+# The wordline rises as EN opens the window, en_delay after the SAE source,
+# whose buffer the wordline inputs do not have. SAE stays high
 # for 5 ns and the column is deselected only after it falls, because at ss_cold
 # the window closes about 4 ns after SAE.
 set en_delay 1.0
@@ -169,12 +189,17 @@ proc cell_ics {powered} {
 }
 
 # instance of the read path with its bench supplies and reference current
-proc dut_text {bandgap {cell read_path} {supplies vdd}} {
+proc dut_ports {supplies} {
     set ports {}
     for {set r 0} {$r < 16} {incr r} { lappend ports wl_in$r }
     lappend ports pre_b
     for {set c 0} {$c < 16} {incr c} { lappend ports sel$c }
     lappend ports we d sae trim4 trim3 trim2 trim1 trim0 cal cal_rel cal_fire iref q {*}$supplies 0
+    return $ports
+}
+
+proc dut_text {bandgap {cell read_path} {supplies vdd}} {
+    set ports [dut_ports $supplies]
     return [join [list \
         "xdut [join $ports { }] $cell" \
         "Vbench bench 0 {vdd}" \
@@ -183,6 +208,25 @@ proc dut_text {bandgap {cell read_path} {supplies vdd}} {
         "Vref_meter ref_meter 0 0" \
         "Fref bench iref Vref_meter 1" \
         "Cq q 0 5f"] \n]
+}
+
+# simulator nets of the mux gates of one column, true and complement
+proc select_nets {netlist cell supplies column} {
+    set ports [dut_ports $supplies]
+    return [lmap position {2 3} {bench::instance_net $netlist $cell xm$column $position xdut $ports}]
+}
+
+# select drive of one column at one instant, % of VDD
+proc select_level {spice nets name time} {
+    global vdd
+    lassign $nets gate gate_b
+    set high [spicepipe::measure $spice ${name}_sel "find v($gate) at=$time"]
+    set low [spicepipe::measure $spice ${name}_sel_b "find v($gate_b) at=$time"]
+    return [bench::gate_drive $high $low $vdd]
+}
+
+if {[catch {select_nets $upper_text read_path vdd 0} select_width]} {
+    bench::fail $select_width
 }
 
 # ---------------------------------------------------------------------------
@@ -209,29 +253,33 @@ proc pulse_values {start end period} {
 }
 
 proc width_deck {} {
-    global vdd context width_spacing width_trials shunt
+    global vdd context width_spacing width_trials shunt driver_text select_width
     set times [read_times [width_read 0] 0]
-    set body [list [dut_text 1.2] "Vdd vdd 0 {vdd}"]
+    set body [list $driver_text [dut_text 1.2] "Vdd vdd 0 {vdd}" "Vdrive vdrive 0 {vdd}"]
     foreach {signal from to} {pre_b pre_b precharge sel0 sel release sae sae sae_fall} {
         lappend body "V$signal ${signal}_s 0 PULSE([pulse_values [dict get $times $from] [dict get $times $to] $width_spacing])" \
-            "R$signal ${signal}_s $signal 50"
+            [driver $signal ${signal}_s $signal]
     }
     set idle [format %.4fn [width_read [expr {2 * $width_trials + 2}]]]
     foreach signal {wl_in0 wl_in1} {
-        lappend body "V$signal ${signal}_s 0 PULSE(0 $vdd $idle 50p 50p 50p 1u)" "R$signal ${signal}_s $signal 50"
+        lappend body "V$signal ${signal}_s 0 PULSE(0 $vdd $idle 50p 50p 50p 1u)" [driver $signal ${signal}_s $signal]
     }
-    for {set r 2} {$r < 16} {incr r} { lappend body "Vwl_in$r wl_in$r 0 0" }
-    for {set c 1} {$c < 16} {incr c} { lappend body "Vsel$c sel$c 0 0" }
-    lappend body "Vwe we 0 0" "Vd d 0 0" "Vtrim4 trim4 0 {vdd}"
-    foreach b {3 2 1 0} { lappend body "Vtrim$b trim$b 0 0" }
-    lappend body "Vcal cal 0 0" "Vcal_rel cal_rel 0 0" "Vfire cal_fire 0 0"
+
+    # held inputs, each behind its own buffer
+    lappend body "Vheld_low held_low 0 0" "Vheld_high held_high 0 {vdd}"
+    set held [list we low d low trim4 high cal low cal_rel low cal_fire low]
+    for {set r 2} {$r < 16} {incr r} { lappend held wl_in$r low }
+    for {set c 1} {$c < 16} {incr c} { lappend held sel$c low }
+    foreach b {3 2 1 0} { lappend held trim$b low }
+    foreach {signal level} $held { lappend body [driver $signal held_$level $signal] }
 
     lappend body [cell_ics 1]
 
     # Limit the truncation error as in the main run, where ngspice lowers trtol
     # to 1 for the XSPICE instances. With the default of 7 this deck put the
     # strobe 0.2 ns early and the split 8 mV high.
-    lappend body ".save v(xdut.dl) v(xdut.dlb) v(xdut.en) v(xdut.lclk) v(sae) v(q)" ".option klu trtol=1 $shunt"
+    lappend body ".save v(xdut.dl) v(xdut.dlb) v(xdut.en) v(xdut.lclk) v(sae) v(sae_s) v(q) [join [lmap net $select_width {string cat v( $net )}] { }]" \
+        ".option klu trtol=1 $shunt"
     global upper_includes
     return [bench::deck $context width.sp "Column bench, window timing and wordline width" [join [concat $upper_includes $body] \n]]
 }
@@ -259,8 +307,12 @@ proc window_timing {spice} {
     spicepipe::send $spice "let split = v(xdut.dl)-v(xdut.dlb)"
     set start [width_read 0]
     set t_sae [spicepipe::measure $spice t_sae "when v(sae)=$half rise=1 td=${start}n"]
+    set t_source [spicepipe::measure $spice t_source "when v(sae_s)=$half rise=1 td=${start}n"]
     set t_en [spicepipe::measure $spice t_en "when v(xdut.en)=$half rise=1 td=${start}n"]
     set t_lclk [spicepipe::measure $spice t_lclk "when v(xdut.lclk)=$half rise=1 td=${start}n"]
+    global select_width select_worst
+    set select_worst [select_level $spice $select_width timing $t_lclk]
+    bench::say "column 0 selected at [format %.1f $select_worst] % of VDD at the strobe"
     set start [width_read 1]
     set t_open [spicepipe::measure $spice t_open "when v(xdut.en)=$half rise=1 td=${start}n"]
     set early [spicepipe::measure $spice split_early "find split at=[expr {$t_open + 0.2e-9}]"]
@@ -271,6 +323,7 @@ proc window_timing {spice} {
         error "the split does not grow with the wordline on ([format %.1f [expr {$early * 1e3}]] mV, then [format %.1f [expr {$late * 1e3}]] mV)"
     }
     return [dict create en_delay [expr {round(($t_en - $t_sae) * 1e12) / 1000.0}] \
+        plan_delay [expr {round(($t_en - $t_source) * 1e12) / 1000.0}] \
         strobe_delay [expr {($t_lclk - $t_en) * 1e9}] rate $rate]
 }
 
@@ -322,8 +375,8 @@ set started [clock milliseconds]
 if {[catch {
     set spice [spicepipe::start [width_deck]]
     set timing [window_timing $spice]
-    set en_delay [dict get $timing en_delay]
-    bench::say "SAE to EN [format %.3f $en_delay] ns, EN to LCLK [format %.3f [dict get $timing strobe_delay]] ns"
+    set en_delay [dict get $timing plan_delay]
+    bench::say "SAE to EN [format %.3f [dict get $timing en_delay]] ns ([format %.3f $en_delay] ns from its source), EN to LCLK [format %.3f [dict get $timing strobe_delay]] ns"
     set width_ps [dict get $options width_ps]
     if {$width_ps == 0} {
         bench::say "searching the wordline width"
@@ -331,6 +384,9 @@ if {[catch {
     }
     spicepipe::stop $spice
 } result]} {
+    if {[info exists select_worst]} {
+        bench::figure select_level_pct $select_worst
+    }
     bench::fail $result
 }
 bench::say "wordline width $width_ps ps, found in [expr {([clock milliseconds] - $started) / 1000}] s"
@@ -372,7 +428,7 @@ proc checkerboard {plan t} {
 proc read_access {t column row expected kind pulse} {
     global reads
     read_cycle main_steps $t $column $row $pulse
-    lappend reads [dict create start $t row $row expected $expected kind $kind]
+    lappend reads [dict create start $t column $column row $row expected $expected kind $kind]
 }
 
 # access cycles after calibration
@@ -380,7 +436,7 @@ plan_clear main_steps
 set idd_window [checkerboard main_steps $start_ops]
 set reads {}
 for {set r 0} {$r < $rows} {incr r} {
-    lappend reads [dict create start [expr {[lindex $idd_window 0] + $r * $cycle}] row $r expected [data $r] kind checkerboard]
+    lappend reads [dict create start [expr {[lindex $idd_window 0] + $r * $cycle}] column 0 row $r expected [data $r] kind checkerboard]
 }
 set t [lindex $idd_window 1]
 
@@ -440,8 +496,15 @@ if {[catch {bench::metered_netlist "$cell_text\n$upper_text" read_path VDD $grou
 set library [bench::cosim_library]
 upvar #0 main_steps steps
 set supplies [lmap group [dict keys $groups] {string cat vdd_$group}]
-set body [list [dict get $metered text] [dut_text "PWL(0 0 ${ramp}n 1.2)" [dict get $metered name] $supplies]]
-lappend body "Vdd vdd_s 0 PWL(0 0 ${ramp}n {vdd})" "Rdd vdd_s vdd 0.1"
+set body [list $driver_text [dict get $metered text] [dut_text "PWL(0 0 ${ramp}n 1.2)" [dict get $metered name] $supplies]]
+lappend body "Vdd vdd_s 0 PWL(0 0 ${ramp}n {vdd})" "Rdd vdd_s vdd 0.1" "Vdrive vdrive 0 PWL(0 0 ${ramp}n {vdd})"
+set select_main {}
+foreach column {0 1} {
+    if {[catch {select_nets [dict get $metered text] [dict get $metered name] $supplies $column} nets]} {
+        bench::fail $nets
+    }
+    lappend select_main $nets
+}
 
 # pace the power-up at 1 ns
 # The cells come out of the ramp barely apart, and the precharge then lifts
@@ -465,7 +528,7 @@ lappend body "Bcal_window cal_window 0 V=v(rst_a)*($vdd-v(done_a))/$vdd"
 foreach signal [lsort [array names steps]] {
     if {$signal in {sel0 pre_b}} {
         lappend body "V$signal ${signal}_plan 0 PWL([pwl_points $signal $steps($signal)])" \
-            "B$signal ${signal}_s 0 V=v(${signal}_plan)+v(cal_window)" "R$signal ${signal}_s $signal 50"
+            "B$signal ${signal}_s 0 V=v(${signal}_plan)+v(cal_window)" [driver $signal ${signal}_s $signal]
     } else {
         lappend body [pwl $signal $signal $steps($signal)]
     }
@@ -473,7 +536,7 @@ foreach signal [lsort [array names steps]] {
 
 # calibration logic and its bridges
 # The logic sees Q only from reset release on, and unity buffers carry its
-# outputs to the 50 ohm drivers. Q crossing the bridge threshold during the
+# outputs to the kit buffers. Q crossing the bridge threshold during the
 # supply ramp, and the bridge outputs loaded by the ramping drivers, each
 # took the ramp to about 25 Newton iterations a step.
 lappend body \
@@ -488,7 +551,7 @@ lappend body \
     "Aout \[t4 t3 t2 t1 t0 cal_d rel_d fire_d done_d\] \[trim4_s trim3_s trim2_s trim1_s trim0_s cal_s rel_s fire_s done_a\] out_bridge" \
     ".model out_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p"
 foreach {source port} {trim4_s trim4 trim3_s trim3 trim2_s trim2 trim1_s trim1 trim0_s trim0 cal_s cal rel_s cal_rel fire_s cal_fire} {
-    lappend body "E$port ${port}_e 0 $source 0 1" "R$port ${port}_e $port 50"
+    lappend body "E$port ${port}_e 0 $source 0 1" [driver $port ${port}_e $port]
 }
 lappend body {*}$flip_sources [cell_ics 0]
 set saves {v(q) v(sae) v(xdut.dl) v(xdut.dlb) v(xdut.en) v(xdut.lclk) v(rst_a) v(clk_a) v(done_a) i(vdd)}
@@ -496,6 +559,7 @@ lappend saves v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 for {set r 0} {$r < $rows} {incr r} { lappend saves v(xdut.wl$r) }
 for {set c 0} {$c < 16} {incr c} { lappend saves v(flips$c) }
 foreach group [dict keys $groups] { lappend saves i(vmeter_$group) }
+foreach net [concat {*}$select_main] { lappend saves v($net) }
 set schematic [bench::schematic_text {sense_core preamp trimdac latch}]
 set load_vectors [bench::device_vectors $cell_text $schematic sense_core xdut.xsc xpre.xl1 id]
 set pair_vds [bench::device_vectors $cell_text $schematic sense_core xdut.xsc xpre.xmp1 vds]
@@ -560,6 +624,11 @@ set load_ids [lmap pair [dict get $load_vectors vectors] {measure load_id[incr i
 set load_ua [expr {1e6 * abs([bench::combine $load_vectors $load_ids])}]
 set pair_vds [bench::combine $pair_vds [list [measure pair_vds "find [lindex [dict get $pair_vds vectors] 0 0] at=$t_strobe"]]]
 set pair_vdsat [bench::combine $pair_vdsat [list [measure pair_vdsat "find [lindex [dict get $pair_vdsat vectors] 0 0] at=$t_strobe"]]]
+if {[catch {select_level $spice [lindex $select_main 0] calibration $t_strobe} level]} {
+    bench::fail $level
+}
+bench::say "column 0 selected at [format %.1f $level] % of VDD at the last calibration strobe"
+set select_worst [expr {min($select_worst, $level)}]
 
 # each read: decision, split at the strobe, wordline to data
 spicepipe::send $spice "let split = v(xdut.dl)-v(xdut.dlb)"
@@ -579,6 +648,10 @@ foreach read $reads {
     set expected [dict get $read expected]
     set kind [dict get $read kind]
     set t_lclk [measure lclk$index "when v(xdut.lclk)=$half rise=1 td=$t0"]
+    if {[catch {select_level $spice [lindex $select_main [dict get $read column]] read$index $t_lclk} level]} {
+        bench::fail $level
+    }
+    set select_worst [expr {min($select_worst, $level)}]
     # Q is read at the specification's read time after the wordline rises,
     # when the data must be valid. It was read 0.8 ns after LCLK, which the
     # drawn core's latch and SR stage (0.70 to 0.75 ns at ss_cold) left too
@@ -610,6 +683,7 @@ foreach read $reads {
         if {$previous >= 0 && $decided == $expected && $decided != $previous} {
             set t_read [measure t_read$index "trig v(xdut.wl$row) val=$half rise=1 td=$t0 targ v(q) val=$half cross=1 td=$t0"]
             set t_read_worst [expr {max($t_read_worst, $t_read * 1e9)}]
+            bench::say "read $index wordline to data [format %.3f [expr {$t_read * 1e9}]] ns, wordline [format %.0f [expr {($t_wl - $t_en) * 1e12}]] ps after EN"
         }
     }
     set previous $decided
@@ -668,7 +742,8 @@ if {$breakdown eq "all" || ($breakdown eq "tt" && [dict get $context base] eq "t
 }
 spicepipe::stop $spice
 
-bench::say "read errors $read_errors, flipped cells $flips"
+bench::say "read errors $read_errors, flipped cells $flips, column selected at [format %.1f $select_worst] % of VDD or more at the strobes"
+bench::figure select_level_pct $select_worst
 bench::figure t_read_ns $t_read_worst
 bench::figure errors [expr {$read_errors + $flips}] %d
 bench::figure split_mv $split_worst
@@ -682,7 +757,7 @@ bench::figure wl_peak_v $wl_peak
 bench::figure cal_code $code %d
 bench::figure load_ua $load_ua
 bench::figure pair_margin_mv [expr {($pair_vds - $pair_vdsat) * 1000}]
-bench::figure en_delay_ns $en_delay
+bench::figure en_delay_ns [dict get $timing en_delay]
 bench::figure strobe_delay_ns [dict get $timing strobe_delay]
 
 dict for {group current} $shares {

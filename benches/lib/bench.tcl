@@ -524,6 +524,88 @@ proc bench::inner_node {netlist cell prefix path} {
     return "$prefix.[string tolower $path]"
 }
 
+# simulator name of the net on one node of an instance inside a cell
+# ngspice folds node names to lower case, so an inner name that matches a port
+# in any case is that port's outer net, and any other is prefix.name.
+proc bench::instance_net {netlist cell instance position prefix outer} {
+    set cells [bench::subcircuits $netlist]
+    set key [string tolower $cell]
+    if {![dict exists $cells $key]} {
+        error "netlist: no subcircuit $cell in the simulated netlist"
+    }
+    set ports [string tolower [dict get $cells $key ports]]
+    if {[llength $outer] != [llength $ports]} {
+        error "netlist: $cell has [llength $ports] ports, but [llength $outer] outer nets were given"
+    }
+    foreach words [dict get $cells $key lines] {
+        if {[string tolower [lindex $words 0]] ne [string tolower $instance]} {
+            continue
+        }
+        set nodes [lindex [bench::instance_parts $words] 0]
+        if {$position < 0 || $position >= [llength $nodes]} {
+            error "netlist: $instance in $cell has no node [expr {$position + 1}]"
+        }
+        set node [string tolower [lindex $nodes $position]]
+        set index [lsearch -exact $ports $node]
+        if {$index >= 0} {
+            return [lindex $outer $index]
+        }
+        return "$prefix.$node"
+    }
+    error "netlist: no instance $instance in $cell"
+}
+
+# drive of a transmission gate's select pair, the weaker gate as % of the supply
+proc bench::gate_drive {high low supply} {
+    foreach value [list $high $low $supply] {
+        if {![string is double -strict $value]} {
+            error "gate drive: '$value' is not a number"
+        }
+    }
+    if {$supply <= 0} {
+        error "gate drive: supply $supply is not positive"
+    }
+    return [expr {100.0 * min($high, $supply - $low) / $supply}]
+}
+
+# text of one subcircuit of a library file, from .subckt to .ends
+proc bench::library_cell {text name} {
+    set found {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set card [string tolower [lindex $words 0]]
+        if {!$inside && $card eq ".subckt" && [string tolower [lindex $words 1]] eq [string tolower $name]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend found $line
+            if {$card eq ".ends"} {
+                return [join $found \n]
+            }
+        }
+    }
+    if {$inside} {
+        error "library: subcircuit $name has no .ends"
+    }
+    error "library: no subcircuit $name"
+}
+
+# a standard cell of the kit, read from its SPICE library
+proc bench::kit_cell {name} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set file [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file readable $file]} {
+        error "the cell library $file is missing"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    return [bench::library_cell $text $name]
+}
+
 # wiring capacitance of one net of a flat cell, the sum of its capacitors to every other net, in F
 proc bench::wiring {netlist cell net} {
     set cells [bench::subcircuits $netlist]

@@ -81,4 +81,55 @@ harness::near "wiring of an output" [bench::wiring $wired core out] 4e-15 1e-20
 harness::raises "refuse a net without capacitors" {bench::wiring $wired core vdd} {no capacitor on vdd}
 harness::raises "refuse a garbled capacitor" {bench::wiring [string map {2.5e-15 2.5q} $wired] core out} {has the value}
 
+# nets on an instance's nodes, a port's outer net in any case or an inner net
+set top {
+.subckt top IN0 IN1 VDD VSS
+xd0 IN0 in0 in_b0 VDD VSS buffer
+xd1 IN1 gate1 gate_b1 VDD VSS buffer
+.ends top
+}
+set outer {a0 a1 vdd 0}
+harness::check "a port spelled in lower case is the outer net" \
+    [expr {[bench::instance_net $top top xd0 1 xdut $outer] eq {a0}}]
+harness::check "an inner net gets the prefix" \
+    [expr {[bench::instance_net $top top xd1 1 xdut $outer] eq {xdut.gate1}}]
+harness::check "the complement of the other instance" \
+    [expr {[bench::instance_net $top top xd0 2 xdut $outer] eq {xdut.in_b0}}]
+harness::check "the port of the other instance" \
+    [expr {[bench::instance_net $top top xd1 0 xdut $outer] eq {a1}}]
+harness::raises "refuse a missing instance" {bench::instance_net $top top xd2 1 xdut $outer} {no instance xd2}
+harness::raises "refuse a node past the last" {bench::instance_net $top top xd0 5 xdut $outer} {has no node 6}
+harness::raises "refuse too few outer nets" {bench::instance_net $top top xd0 1 xdut {a0 a1}} {4 ports, but 2}
+
+# drive of a select pair, the weaker gate
+harness::near "a full select" [bench::gate_drive 1.8 0.0 1.8] 100.0 1e-9
+harness::near "a true gate held low" [bench::gate_drive 0.25 0.0 1.8] 13.889 1e-3
+harness::near "a complement gate held high" [bench::gate_drive 1.8 1.35 1.8] 25.0 1e-9
+harness::near "the weaker of two, true gate first" [bench::gate_drive 0.9 0.36 1.8] 50.0 1e-9
+harness::near "the weaker of two, complement first" [bench::gate_drive 1.44 0.9 1.8] 50.0 1e-9
+harness::raises "refuse a garbled level" {bench::gate_drive 1.8 low 1.8} {not a number}
+harness::raises "refuse a zero supply" {bench::gate_drive 1.8 0 0} {not positive}
+
+# one subcircuit of a cell library
+set library {
+* library
+.subckt cell_a A Y
+M0 Y A 0 0 n
+.ends
+.subckt cell_ab A B Y
+M0 Y A 0 0 n
+M1 Y B 0 0 n
+.ends
+}
+set found [bench::library_cell $library cell_ab]
+harness::check "the named cell, not one whose name it begins" \
+    [expr {[string match ".subckt cell_ab A B Y*" $found] && [regexp -all -line {^M} $found] == 2}] "($found)"
+harness::check "the cell ends at its own .ends" [expr {[regexp -all -line {^\.ends} [bench::library_cell $library cell_a]] == 1}]
+harness::raises "refuse a missing cell" {bench::library_cell $library cell_c} {no subcircuit cell_c}
+harness::raises "refuse a cell without .ends" {bench::library_cell ".subckt cell_a A Y\nM0 Y A 0 0 n\n" cell_a} {has no .ends}
+set env(PDK_ROOT) [file join /tmp nokit_[pid]]
+harness::raises "refuse a kit that is not there" {bench::kit_cell sky130_fd_sc_hd__buf_2} {cell library .* is missing}
+unset env(PDK_ROOT)
+harness::raises "refuse an unset kit root" {bench::kit_cell sky130_fd_sc_hd__buf_2} {PDK_ROOT is not set}
+
 harness::finish
