@@ -24,22 +24,22 @@ xwl15 WL_IN15 WL15 VDD VSS wldrv
 xdpre PRE_B pre_bi pre_unused VDD VSS ctldrv
 * Estimated pre_b line, 74 um of met1 across the 16 precharge blocks.
 CPRE pre_bi VSS 15f
-xdsel0 SEL0 sel0 sel_b0 VDD VSS ctldrv
-xdsel1 SEL1 sel1 sel_b1 VDD VSS ctldrv
-xdsel2 SEL2 sel2 sel_b2 VDD VSS ctldrv
-xdsel3 SEL3 sel3 sel_b3 VDD VSS ctldrv
-xdsel4 SEL4 sel4 sel_b4 VDD VSS ctldrv
-xdsel5 SEL5 sel5 sel_b5 VDD VSS ctldrv
-xdsel6 SEL6 sel6 sel_b6 VDD VSS ctldrv
-xdsel7 SEL7 sel7 sel_b7 VDD VSS ctldrv
-xdsel8 SEL8 sel8 sel_b8 VDD VSS ctldrv
-xdsel9 SEL9 sel9 sel_b9 VDD VSS ctldrv
-xdsel10 SEL10 sel10 sel_b10 VDD VSS ctldrv
-xdsel11 SEL11 sel11 sel_b11 VDD VSS ctldrv
-xdsel12 SEL12 sel12 sel_b12 VDD VSS ctldrv
-xdsel13 SEL13 sel13 sel_b13 VDD VSS ctldrv
-xdsel14 SEL14 sel14 sel_b14 VDD VSS ctldrv
-xdsel15 SEL15 sel15 sel_b15 VDD VSS ctldrv
+xdsel0 SEL0 mux_sel0 mux_sel_b0 VDD VSS ctldrv
+xdsel1 SEL1 mux_sel1 mux_sel_b1 VDD VSS ctldrv
+xdsel2 SEL2 mux_sel2 mux_sel_b2 VDD VSS ctldrv
+xdsel3 SEL3 mux_sel3 mux_sel_b3 VDD VSS ctldrv
+xdsel4 SEL4 mux_sel4 mux_sel_b4 VDD VSS ctldrv
+xdsel5 SEL5 mux_sel5 mux_sel_b5 VDD VSS ctldrv
+xdsel6 SEL6 mux_sel6 mux_sel_b6 VDD VSS ctldrv
+xdsel7 SEL7 mux_sel7 mux_sel_b7 VDD VSS ctldrv
+xdsel8 SEL8 mux_sel8 mux_sel_b8 VDD VSS ctldrv
+xdsel9 SEL9 mux_sel9 mux_sel_b9 VDD VSS ctldrv
+xdsel10 SEL10 mux_sel10 mux_sel_b10 VDD VSS ctldrv
+xdsel11 SEL11 mux_sel11 mux_sel_b11 VDD VSS ctldrv
+xdsel12 SEL12 mux_sel12 mux_sel_b12 VDD VSS ctldrv
+xdsel13 SEL13 mux_sel13 mux_sel_b13 VDD VSS ctldrv
+xdsel14 SEL14 mux_sel14 mux_sel_b14 VDD VSS ctldrv
+xdsel15 SEL15 mux_sel15 mux_sel_b15 VDD VSS ctldrv
 xdwe WE we_i we_unused VDD VSS ctldrv
 xdd D d_i d_unused VDD VSS ctldrv
 
@@ -72,22 +72,22 @@ xc14 bl14 blb14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
 xc15 bl15 blb15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_bi VDD VSS column
 
 * column mux
-xm0 bl0 blb0 sel0 sel_b0 DL DLB VDD VSS colmux
-xm1 bl1 blb1 sel1 sel_b1 DL DLB VDD VSS colmux
-xm2 bl2 blb2 sel2 sel_b2 DL DLB VDD VSS colmux
-xm3 bl3 blb3 sel3 sel_b3 DL DLB VDD VSS colmux
-xm4 bl4 blb4 sel4 sel_b4 DL DLB VDD VSS colmux
-xm5 bl5 blb5 sel5 sel_b5 DL DLB VDD VSS colmux
-xm6 bl6 blb6 sel6 sel_b6 DL DLB VDD VSS colmux
-xm7 bl7 blb7 sel7 sel_b7 DL DLB VDD VSS colmux
-xm8 bl8 blb8 sel8 sel_b8 DL DLB VDD VSS colmux
-xm9 bl9 blb9 sel9 sel_b9 DL DLB VDD VSS colmux
-xm10 bl10 blb10 sel10 sel_b10 DL DLB VDD VSS colmux
-xm11 bl11 blb11 sel11 sel_b11 DL DLB VDD VSS colmux
-xm12 bl12 blb12 sel12 sel_b12 DL DLB VDD VSS colmux
-xm13 bl13 blb13 sel13 sel_b13 DL DLB VDD VSS colmux
-xm14 bl14 blb14 sel14 sel_b14 DL DLB VDD VSS colmux
-xm15 bl15 blb15 sel15 sel_b15 DL DLB VDD VSS colmux
+xm0 bl0 blb0 mux_sel0 mux_sel_b0 DL DLB VDD VSS colmux
+xm1 bl1 blb1 mux_sel1 mux_sel_b1 DL DLB VDD VSS colmux
+xm2 bl2 blb2 mux_sel2 mux_sel_b2 DL DLB VDD VSS colmux
+xm3 bl3 blb3 mux_sel3 mux_sel_b3 DL DLB VDD VSS colmux
+xm4 bl4 blb4 mux_sel4 mux_sel_b4 DL DLB VDD VSS colmux
+xm5 bl5 blb5 mux_sel5 mux_sel_b5 DL DLB VDD VSS colmux
+xm6 bl6 blb6 mux_sel6 mux_sel_b6 DL DLB VDD VSS colmux
+xm7 bl7 blb7 mux_sel7 mux_sel_b7 DL DLB VDD VSS colmux
+xm8 bl8 blb8 mux_sel8 mux_sel_b8 DL DLB VDD VSS colmux
+xm9 bl9 blb9 mux_sel9 mux_sel_b9 DL DLB VDD VSS colmux
+xm10 bl10 blb10 mux_sel10 mux_sel_b10 DL DLB VDD VSS colmux
+xm11 bl11 blb11 mux_sel11 mux_sel_b11 DL DLB VDD VSS colmux
+xm12 bl12 blb12 mux_sel12 mux_sel_b12 DL DLB VDD VSS colmux
+xm13 bl13 blb13 mux_sel13 mux_sel_b13 DL DLB VDD VSS colmux
+xm14 bl14 blb14 mux_sel14 mux_sel_b14 DL DLB VDD VSS colmux
+xm15 bl15 blb15 mux_sel15 mux_sel_b15 DL DLB VDD VSS colmux
 
 * data line
 * Estimated wire, 16 columns at a 4.6 um pitch, 74 um of met2 at about 0.2 fF/um.

@@ -25,7 +25,9 @@ emit "\n* control drivers"
 emit "xdpre PRE_B pre_bi pre_unused VDD VSS ctldrv"
 emit "* Estimated pre_b line, 74 um of met1 across the 16 precharge blocks."
 emit "CPRE pre_bi VSS 15f"
-foreach c [range $columns] { emit "xdsel$c SEL$c sel$c sel_b$c VDD VSS ctldrv" }
+# Inner nets differ from the ports by more than case, because ngspice folds
+# names to lower case and would tie each buffer's output back to its input.
+foreach c [range $columns] { emit "xdsel$c SEL$c mux_sel$c mux_sel_b$c VDD VSS ctldrv" }
 emit "xdwe WE we_i we_unused VDD VSS ctldrv"
 emit "xdd D d_i d_unused VDD VSS ctldrv"
 
@@ -41,7 +43,7 @@ set wordlines [join [lmap r [range $rows] {string cat WL $r}] { }]
 emit "\n* columns, column 0 is the accessed one and 1 to 15 are its loads"
 foreach c [range $columns] { emit "xc$c bl$c blb$c $wordlines pre_bi VDD VSS column" }
 emit "\n* column mux"
-foreach c [range $columns] { emit "xm$c bl$c blb$c sel$c sel_b$c DL DLB VDD VSS colmux" }
+foreach c [range $columns] { emit "xm$c bl$c blb$c mux_sel$c mux_sel_b$c DL DLB VDD VSS colmux" }
 
 # data line and sense amplifier
 emit "\n* data line"

@@ -386,3 +386,9 @@ their rows stay open in ``signoff/pending``.
        keeper from VBN settles the tail within a few ns.
      - calibration_miss (mean signed miss over core_cal's 20 samples at every
        corner).
+   * - R38
+     - Each SEL port was one net with its buffer's output.
+     - Behind a buf_2, column 0 stayed unselected at tt (11 read errors).
+     - serious
+     - Buffer outputs renamed.
+     - select_level, with kit buffers on every input of the column bench.

@@ -566,6 +566,41 @@ on just before EN". At fs_hot one sample's offset before trim lies near the
 end of the trim range, and the auxiliary sources are out of saturation at
 the strobe.
 
+Column selects tied back to their own buffers
+---------------------------------------------
+The top level named the outputs of the select buffers sel0 to sel15, beside
+the ports SEL0 to SEL15. ngspice folds names to lower case, so each port was
+its own buffer's output, and the buffer, which does not invert, held its last
+state as a latch. The column bench drove the selects from ideal sources
+through 50 Ohm and held the other columns through 0 Ohm, which overpowered
+the buffer's output stage and hid the fight.
+
+The column bench now drives every digital input but the wordlines through a
+sky130_fd_sc_hd__buf_2 on its own rail. With the wordlines behind one too,
+as the bench first stood, on the old top level at tt column 0
+reached 0.0007 % of VDD at the strobe (the p gates of the mux stayed off),
+the split did not grow with the wordline on and the width search stopped.
+Run with the width held at 28 ps, the same bench read every 0 as a 1
+(11 read errors) and wrote none of column 0's 16 cells. The buffer outputs
+are now mux_sel0 to mux_sel15 and mux_sel_b0 to mux_sel_b15, and the same
+bench selects column 0 at 99.86 % of VDD and reads without error (column
+bench at tt on the working tree after commit bb1d3c6, by ``signoff sim`` and,
+for the held width, by the bench script run with the same settings). The row
+select_level holds the drive, and the netlist tests refuse any net spelled in
+two cases within one cell.
+
+The wordline inputs keep the bench's 50 Ohm source. The width search sets
+the split with a pulse of a few tens of ps, and behind a kit buffer that
+width lies where the wordline driver starts to pass the pulse. With a buf_2
+at sf_cold the search found 42 ps, the split ran from 42 to 53 mV from read
+to read, and one read saw 3.6 mV and took 2.91 ns from wordline to data,
+against 2.59 ns on the old bench. With a buf_8 the search found 7 ps for
+25.5 mV, and in the main run the same pulse left 0.2 mV and the bench
+stopped (column bench at sf_cold, working tree after commit bb1d3c6). Since
+the wordline inputs have no buffer of the bench in front of them, each read
+raises its wordline by the delay from the SAE source to EN, not from the SAE
+port, so the wordline still rises as EN opens.
+
 Attempts on rows not met
 ------------------------
 Each attempt names what was changed, the figure it gave and the run that gave

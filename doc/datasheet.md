@@ -40,6 +40,8 @@ The sense amplifier is a low-gain preamplifier followed by a StrongARM latch. Th
 | Q | out | CMOS | read data, held until the next decision |
 | VDD, VSS | supply | | 1.8 V nominal |
 
+Each digital input is the input stage of one driver inside the read path, so a small standard cell can drive it. The column bench drives every input but WL_IN0 to WL_IN15 through a sky130_fd_sc_hd__buf_2. The wordline inputs load the first stage of the wordline driver (2 and 4 um wide) and take the bench's narrow pulses from 50 Ohm, because behind a buf_2 an input pulse of 40 ps or less gives no full wordline pulse at sf_cold (a scratch deck of one wordline driver and 16 cells).
+
 ### Calibration logic (`sense_cal`)
 
 | Port | Direction | Function |
