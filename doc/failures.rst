@@ -820,5 +820,12 @@ named.
        (read-path rows 2305 s with about 304 CPU-minutes, faults 208 s).
        Within 45 minutes, but the run of commit 74299b0 with the same core
        benches took 2908 s.
+   * - ci_time
+     - A kit buffer in front of every digital input of the column bench but
+       the wordlines.
+     - 2775 s for ``.ci/run`` on a clean clone of commit a8e9ba8, exit 0
+       (read-path rows 2582 s with about 340 CPU-minutes, faults 155 s). The
+       column bench took 113.4 CPU-minutes against 97.0, and the unchanged
+       core benches 8 to 18 % more than in the run of commit e1ffa5f.
 
 The rows still missed are listed in ``signoff/pending`` with their figures.

@@ -29,14 +29,14 @@ The table below is written by `make datasheet` from a whole sign-off run of both
 
 <!-- results table, written by doc/results_table.py -->
 
-Figures of the CI run of commit e1ffa5f. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+Figures of the CI run of commit a8e9ba8. Each corner gives the worst run there, over every mismatch sample where the row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Wordline rise to latched data (t_read) | at most 3 ns | 1.674 | 2.675 | 1.266 | 2.592 | 1.405 | layout (sense core) | met |
+| Wordline rise to latched data (t_read) | at most 3 ns | 1.677 | 2.682 | 1.261 | 2.592 | 1.407 | layout (sense core) | met |
 | Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 1.532 (sample 1) | 1.749 (sample 19) | 2.486 (sample 4) | 2.653 (sample 10) | **5.39 (sample 14)** | layout (sense core) | missed |
 | Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
-| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 54.42 | 55.69 | 53.75 | 53.91 | 54.51 | layout (sense core) | met |
+| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 53.98 | 55.67 | 53.14 | 54.1 | 54.09 | layout (sense core) | met |
 | Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV | 1.027 (sample 1) | 1.36 (sample 5) | 1.896 (sample 1) | 2.919 (sample 1) | 1.426 (sample 3) | layout (sense core) | met |
 | Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV | 0.4925 (sample 5) | 0.7005 (sample 1) | 0.869 (sample 1) | **3.991 (sample 1)** | 1.636 (sample 1) | layout (sense core) | missed |
 | Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | layout (sense core) | met |
@@ -44,7 +44,7 @@ Figures of the CI run of commit e1ffa5f. Each corner gives the worst run there, 
 | Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV |  |  |  |  |  | layout (sense core) | no value |
 | Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.8375 (ramp_us=1) | 0.9125 (ramp_us=1) | 0.8325 (ramp_us=1) | 0.7375 (ramp_us=1) | 0.9725 (ramp_us=1) | schematic | met |
 | Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | layout (sense core) | met |
-| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **209.3** |  |  |  |  | layout (sense core) | missed |
+| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **208** |  |  |  |  | layout (sense core) | missed |
 | Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.419 |  |  |  |  | layout (sense core) | met |
 | Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 |  |  |  |  | configured | met |
 | Reset test in Icarus, outputs that are unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | configured | met |
@@ -59,6 +59,7 @@ Figures of the CI run of commit e1ffa5f. Each corner gives the worst run there, 
 | Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
+| Drive of the selected column's mux gates at each strobe, the weaker gate against VDD, selects from a kit buffer (select_level) | at least 95 % | 99.86 | 99.89 | 99.85 | 99.95 | 99.93 | layout (sense core) | met |
 | Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | **39.74** | **38.48** | **42.59** | 2.471 | **45.12** | layout (sense core) | missed |
 | Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | **61.05** | **42.34** | **95.5** | 0.4261 | **98.96** | layout (sense core) | missed |
 | Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit, sink and sink cascode devices at the strobe (window_saturation) | at least 50 mV | 201.5 | 167.8 | **1.762** | **-9.337** | **-27.44** | layout (sense core) | missed |
@@ -70,13 +71,13 @@ Figures of the CI run of commit e1ffa5f. Each corner gives the worst run there, 
 
 <!-- end of results table -->
 
-The read-path check of that run took 2305 s on eight cores and ended open, with every failing item in `signoff/pending`. trim_step and trim_range have no value at ff_hot, because the dac bench stopped there when the trials around the trip point of code 18 were not monotonic (see "Trip decisions that are not monotonic" in `doc/failures.rst`). signoff labels every read-path row "schematic" in its values, although the benches simulated the drawn core's extraction; the Source column is read from the runs' netlists instead.
+The read-path check of that run took 2582 s on eight cores and ended open, with every failing item in `signoff/pending`. trim_step and trim_range have no value at ff_hot, because the dac bench stopped there when the trials around the trip point of code 18 were not monotonic (see "Trip decisions that are not monotonic" in `doc/failures.rst`). signoff labels every read-path row "schematic" in its values, although the benches simulated the drawn core's extraction; the Source column is read from the runs' netlists instead.
 
 ### The drawn core
 
 The sense core is drawn by `layout/sense_core.tcl` from the PDK's device generators, mirror-symmetric about one axis, with the input pair common-centroid (ABBA over two rows), dummies at every row end and the latch on the output rows. The common-mode sinks are one common-centroid row of long fingers behind their cascodes, and the DAC's off dummies are long fingers too, so the extraction holds 243 devices where the first drawing held 316. Its own configuration (`signoff/sense_core.toml`) passes Magic's and KLayout's DRC with no error, matches its schematic in LVS, catches the planted missing via, and decides correctly for a 10 mV input either way on the extraction at tt, ss_cold and ff_hot. The extraction puts 46.7 and 47.0 fF of wiring on the two preamplifier outputs, against 73 fF on the first drawing, and the drawing covers 31,003 um^2.
 
-The read path is judged on that extraction. It reads correctly at every corner, but its outputs settle with a time constant of 1.9 to 2.5 ns at tt and 1.4 to 2.2 ns at the hot corners (measured with the window held open, core_cal over 20 samples), against a strobe 0.8 to 1.2 ns after EN there. The loads and auxiliary sources turn on only 0.4 ns before EN, and the equalizer's charge lifts both outputs as EN rises, so at the strobe the outputs still lie 40 to 110 mV away from their settled level and the loads carry 40 to 60 % less than their settled current. Worst figures of the CI run of commit e1ffa5f, beside those of the first drawing (CI run of commit eaafa89) and of the schematic core (CI run of commit 7ebf8e0):
+The read path is judged on that extraction. It reads correctly at every corner, but its outputs settle with a time constant of 1.9 to 2.5 ns at tt and 1.4 to 2.2 ns at the hot corners (measured with the window held open, core_cal over 20 samples), against a strobe 0.8 to 1.2 ns after EN there. The loads and auxiliary sources turn on only 0.4 ns before EN, and the equalizer's charge lifts both outputs as EN rises, so at the strobe the outputs still lie 40 to 110 mV away from their settled level and the loads carry 40 to 60 % less than their settled current. Worst figures of the CI run of commit a8e9ba8, beside those of the first drawing (CI run of commit eaafa89) and of the schematic core (CI run of commit 7ebf8e0):
 
 | Row | Schematic core | First drawing | This drawing |
 |---|---|---|---|
@@ -85,26 +86,26 @@ The read path is judged on that extraction. It reads correctly at every corner, 
 | residual_after_temperature_change | 9.42 mV | 19.6 mV | 15.9 mV (fs_hot) |
 | supply_ripple, bitline_cm | 1.6 mV, 0.92 mV | 6.95 mV, 8.00 mV (sf_cold) | 2.92 mV, 3.99 mV (sf_cold) |
 | trim_step | 2.40 mV | 3.88 mV (sf_cold) | 2.76 mV (fs_hot), no value at ff_hot |
-| supply_current | 152.0 uA | 207.7 uA | 209.3 uA |
+| supply_current | 152.0 uA | 207.7 uA | 208.0 uA |
 | bias_current_match | | I_T 18 % sigma in the review's bias deck | 7.48 % (ss_cold sample 19) |
 
 The rows missed there stand in `signoff/pending`. The cure is the compact redraw of the core, with the common source and the AN and AP nodes held at their window levels between windows, see `doc/failures.rst`.
 
 ### Supply current
 
-The column bench's main run simulates a copy of the read path in which each block group has its own supply, and prints the current of each group over the 16 checkerboard reads at 100 M reads/s (tt, the CI run of commit e1ffa5f, drawn sense core). The schematic figures are those of the CI run of commit 7ebf8e0, and the plan's budget for the same groups is beside them.
+The column bench's main run simulates a copy of the read path in which each block group has its own supply, and prints the current of each group over the 16 checkerboard reads at 100 M reads/s (tt, the CI run of commit a8e9ba8, drawn sense core). The schematic figures are those of the CI run of commit 7ebf8e0, and the plan's budget for the same groups is beside them.
 
 | Group | Drawn core, uA | Schematic, uA | Budget, uA |
 |---|---|---|---|
-| Wordline, control and logic drivers with their lines | 41.3 | 40.4 | 34 |
-| Column precharge and calsw | 17.1 | 15.2 | 4 |
+| Wordline, control and logic drivers with their lines | 40.2 | 40.4 | 34 |
+| Column precharge and calsw | 17.0 | 15.2 | 4 |
 | Sense core (preamplifier, DAC, latch) | 77.0 | 44.6 | 33 |
 | Timer | 54.3 | 31.8 | 15 with the latch |
 | Bias | 19.5 | 20.2 | 11 |
 | Array, mux and write driver | 0.1 | 0.0 | |
-| Total | 209.3 | 152.0 | 97 |
+| Total | 208.0 | 152.0 | 97 |
 
-The groups add up to the 209.3 uA that the row takes, because they come from the same run. The drawn core adds about 57 uA: the timer drives the core's EN, PRE_EN, PRE_EN_B and LCLK nets with their wiring, and the core switches its latch and SR nodes, each with 10 to 18 fF of wiring, at every read. The sense core also carries 13 uA of DAC units and sinks all the time, because switching them kicked VBU and VBS, and the bias carries the VOP replica. The row misses by 59 uA, and the cure is a smaller drawing of the core, see `doc/failures.rst`.
+The groups add up to the 208.0 uA that the row takes, because they come from the same run. The drawn core adds about 56 uA: the timer drives the core's EN, PRE_EN, PRE_EN_B and LCLK nets with their wiring, and the core switches its latch and SR nodes, each with 10 to 18 fF of wiring, at every read. The sense core also carries 13 uA of DAC units and sinks all the time, because switching them kicked VBU and VBS, and the bias carries the VOP replica. The row misses by 58 uA, and the cure is a smaller drawing of the core, see `doc/failures.rst`.
 
 ### Model and calibration over many offsets
 
@@ -177,24 +178,24 @@ rst_n of the calibration logic must rise no earlier than 1 us after VDD reaches 
 
 ## Benches
 
-Each bench is run by `signoff` at each corner and sample, in its own folder, with one ngspice thread. Benches that instantiate the sense core simulate its extraction. The CPU minutes are those of the CI run of commit e1ffa5f on eight cores, taken from the first and last file of each run folder, so they include the slowdown of a fully loaded machine.
+Each bench is run by `signoff` at each corner and sample, in its own folder, with one ngspice thread. Benches that instantiate the sense core simulate its extraction. The CPU minutes are those of the CI run of commit a8e9ba8 on eight cores, taken from the first and last file of each run folder, so they include the slowdown of a fully loaded machine.
 
 | Bench | Form | Figures | Runs | CPU minutes (longest run) |
 |---|---|---|---|---|
-| column | Tcl, whole read path from a VDD ramp, logic in d_cosim | t_read_ns, errors, split_mv, cal_cycles, idd_ua and its groups, and the project rows | 5 | 97.0 (22.6) |
-| core_cal | Tcl, sense core with timer, bias, calsw and logic | offset_pre_mv, offset_res_mv, offset_res_cross_mv, cal_code beside nearest_code and their signed difference code_miss, the operating point at the strobe beside the sample's own settled point, tau_ns, strobe_delay_ns and each output's wiring | 5 x 20 | 128.0 (1.8) |
-| core_op | core_cal without mismatch, at the run temperature only | load_dev_pct, cm_dev_mv, sat_margin_mv against the settled point | 5 | 5.5 (1.1) |
-| core_psr | Tcl, as core_cal | ripple_shift_mv, cm_shift_mv | 5 x 5 | 47.1 (2.6) |
-| dac | Tcl, trip point at all 32 codes | step_mv, range_mv | 5 | 18.5 (4.6) |
-| model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) | 3.3 |
-| bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 | 1.2 |
-| bias_match | ngspice deck, bias with the preamplifier's tail and auxiliary sources as loads, mismatch removed by alterparam for the nominal | it_dev_pct, it_ua, each side's load, load_spread_pct, vop_error_mv | 5 x 20 | 1.1 |
+| column | Tcl, whole read path from a VDD ramp, logic in d_cosim | t_read_ns, errors, split_mv, cal_cycles, idd_ua and its groups, and the project rows | 5 | 113.4 (27.8) |
+| core_cal | Tcl, sense core with timer, bias, calsw and logic | offset_pre_mv, offset_res_mv, offset_res_cross_mv, cal_code beside nearest_code and their signed difference code_miss, the operating point at the strobe beside the sample's own settled point, tau_ns, strobe_delay_ns and each output's wiring | 5 x 20 | 137.9 (2.0) |
+| core_op | core_cal without mismatch, at the run temperature only | load_dev_pct, cm_dev_mv, sat_margin_mv against the settled point | 5 | 5.4 (1.2) |
+| core_psr | Tcl, as core_cal | ripple_shift_mv, cm_shift_mv | 5 x 5 | 55.8 (3.8) |
+| dac | Tcl, trip point at all 32 codes | step_mv, range_mv | 5 | 19.4 (4.9) |
+| model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) | 3.2 |
+| bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 | 1.3 |
+| bias_match | ngspice deck, bias with the preamplifier's tail and auxiliary sources as loads, mismatch removed by alterparam for the nominal | it_dev_pct, it_ua, each side's load, load_spread_pct, vop_error_mv | 5 x 20 | 1.3 |
 | noise | ngspice deck, `.noise` at the window's DC point | preamp_gain, input_noise_uv (an estimate) | by hand; signoff runs no bench that no row uses | |
-| logic | Tcl, Verilator testbench around the model and the Icarus reset test | failures, unknown_outputs | 1 | 0.3 |
+| logic | Tcl, Verilator testbench around the model and the Icarus reset test | failures, unknown_outputs | 1 | 0.2 |
 | flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 | 1.8 |
 | core_latch | ngspice deck, two drawn cores at +/-10 mV (sense_core configuration) | errors, split_min_mv | 3 | |
 
-The whole `.ci/run` of that commit took 2546 s (42.4 minutes) on a clean clone: the read-path rows 2305 s with about 304 CPU-minutes in the benches, its three planted faults 208 s, and the build, the tests and the sense core's configuration the rest. The run before it, of commit 74299b0 with the same core benches, took 2908 s and failed on the column bench at sf_cold, and earlier runs of commits eaafa89 and 68210b5 took 2639 s and 2979 s. The time moves by about 10 % from run to run, so the project's 45 minutes are met by that run but not yet held with margin, and `ci_time` stands in `signoff/pending`. The column bench takes 18 to 23 minutes a corner (a wordline-width search of 3.4 to 7.4 minutes and a main run of 13.6 to 15.1), and the core benches' trials evaluate the extraction's 243 devices, the bias's 39 and the timer's 80 at every step.
+The whole `.ci/run` of that commit took 2775 s (46.3 minutes) on a clean clone: the read-path rows 2582 s with about 340 CPU-minutes in the benches, its three planted faults 155 s, and the build, the tests and the sense core's configuration the rest. Earlier runs of commits e1ffa5f, 74299b0, eaafa89 and 68210b5 took 2546 s, 2908 s, 2639 s and 2979 s. The time moves by about 10 % from run to run, so the project's 45 minutes are not held, and `ci_time` stands in `signoff/pending`. The column bench takes 19 to 28 minutes a corner (a wordline-width search of 3.9 to 10.0 minutes and a main run of 14.8 to 17.7), with a kit buffer in front of every digital input but the wordlines, and the core benches' trials evaluate the extraction's 243 devices, the bias's 39 and the timer's 80 at every step.
 
 ### Trials on the sense core
 

@@ -61,7 +61,7 @@ Each digital input is the input stage of one driver inside the read path, so a s
 
 A read releases PRE_B, selects one column, raises SAE and pulses one wordline. On SAE the sense timer raises PRE_EN, which turns the preamplifier's tail on while the data lines are still held. Half a phase later it turns the loads and auxiliary sources on and releases the data lines, and about 1.1 ns after SAE (tt) it raises EN, which opens the equalizer of the preamplifier outputs. Raise the wordline as EN rises, so the bitline split develops while the preamplifier is already at its operating point. The latch is strobed about 1.1 ns after EN at tt and the window closes once the latch has decided. Keep SAE high for 5 ns and the column selected until SAE has fallen. Q changes within the wordline-to-data time given in the results and holds until the next decision.
 
-The sense amplifier reads correctly with a bitline split of 60 mV or less at the strobe, after calibration. In the read-error test the column bench finds, at each corner, the wordline pulse that leaves about 55 mV (12 ps at tt with 20 ps edges at the cells) and reads the checkerboard with it, so a longer pulse gives you margin.
+The sense amplifier reads correctly with a bitline split of 60 mV or less at the strobe, after calibration. In the read-error test the column bench finds, at each corner, the wordline pulse that leaves about 55 mV (14 ps at tt, from 50 Ohm with 50 ps edges) and reads the checkerboard with it, so a longer pulse gives you margin.
 
 ## Power-up and calibration
 
@@ -78,14 +78,14 @@ To override the trim, hold trim_force high and apply the code on trim_code. The 
 
 <!-- results table, written by doc/results_table.py -->
 
-Figures of the CI run of commit e1ffa5f. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+Figures of the CI run of commit a8e9ba8. Each corner gives the worst run there, over every mismatch sample where the row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Wordline rise to latched data (t_read) | at most 3 ns | 1.674 | 2.675 | 1.266 | 2.592 | 1.405 | layout (sense core) | met |
+| Wordline rise to latched data (t_read) | at most 3 ns | 1.677 | 2.682 | 1.261 | 2.592 | 1.407 | layout (sense core) | met |
 | Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 1.532 (sample 1) | 1.749 (sample 19) | 2.486 (sample 4) | 2.653 (sample 10) | **5.39 (sample 14)** | layout (sense core) | missed |
 | Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
-| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 54.42 | 55.69 | 53.75 | 53.91 | 54.51 | layout (sense core) | met |
+| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 53.98 | 55.67 | 53.14 | 54.1 | 54.09 | layout (sense core) | met |
 | Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV | 1.027 (sample 1) | 1.36 (sample 5) | 1.896 (sample 1) | 2.919 (sample 1) | 1.426 (sample 3) | layout (sense core) | met |
 | Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV | 0.4925 (sample 5) | 0.7005 (sample 1) | 0.869 (sample 1) | **3.991 (sample 1)** | 1.636 (sample 1) | layout (sense core) | missed |
 | Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | layout (sense core) | met |
@@ -93,7 +93,7 @@ Figures of the CI run of commit e1ffa5f. Each corner gives the worst run there, 
 | Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV |  |  |  |  |  | layout (sense core) | no value |
 | Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.8375 (ramp_us=1) | 0.9125 (ramp_us=1) | 0.8325 (ramp_us=1) | 0.7375 (ramp_us=1) | 0.9725 (ramp_us=1) | schematic | met |
 | Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | layout (sense core) | met |
-| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **209.3** |  |  |  |  | layout (sense core) | missed |
+| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **208** |  |  |  |  | layout (sense core) | missed |
 | Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.419 |  |  |  |  | layout (sense core) | met |
 | Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 |  |  |  |  | configured | met |
 | Reset test in Icarus, outputs that are unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | configured | met |
@@ -108,6 +108,7 @@ Figures of the CI run of commit e1ffa5f. Each corner gives the worst run there, 
 | Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
+| Drive of the selected column's mux gates at each strobe, the weaker gate against VDD, selects from a kit buffer (select_level) | at least 95 % | 99.86 | 99.89 | 99.85 | 99.95 | 99.93 | layout (sense core) | met |
 | Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | **39.74** | **38.48** | **42.59** | 2.471 | **45.12** | layout (sense core) | missed |
 | Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | **61.05** | **42.34** | **95.5** | 0.4261 | **98.96** | layout (sense core) | missed |
 | Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit, sink and sink cascode devices at the strobe (window_saturation) | at least 50 mV | 201.5 | 167.8 | **1.762** | **-9.337** | **-27.44** | layout (sense core) | missed |
@@ -121,21 +122,21 @@ Figures of the CI run of commit e1ffa5f. Each corner gives the worst run there, 
 
 Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.68 ns, but its preamplifier is slow: its outputs settle with a time constant near 2 ns at tt and the hot corners, and at the strobe they still lie 40 to 110 mV from their settled level. The residual offset after calibration is at most 2.65 mV at tt, ss_cold, ff_hot and sf_cold, and reaches 5.39 mV at fs_hot, where one sample's offset before trim lies near the end of the trim range. The offset shift under supply ripple is at most 2.92 mV and under a bitline common-mode step 3.99 mV (sf_cold). The residual after a temperature change from the calibration temperature to the other extreme reaches 15.9 mV, so recalibrate after a large temperature change.
 
-The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset at fs_hot, the bitline common-mode shift at sf_cold, the residual after a temperature change, the trim step (2.44 to 2.76 mV against 2.0 mV, and no value at ff_hot), the trim range at ff_hot (no value), the supply current (209.3 uA against 150 uA), the calibration's mean miss at sf_cold (-0.30 code against 0.25), and five project rows on the preamplifier's operating point at the strobe.
+The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset at fs_hot, the bitline common-mode shift at sf_cold, the residual after a temperature change, the trim step (2.44 to 2.76 mV against 2.0 mV, and no value at ff_hot), the trim range at ff_hot (no value), the supply current (208.0 uA against 150 uA), the calibration's mean miss at sf_cold (-0.30 code against 0.25), and five project rows on the preamplifier's operating point at the strobe.
 
 ## Supply current
 
-The average supply current at 100 M reads/s is 207.7 uA at tt with the drawn sense core (the CI run of the results table), against the specification's 150 uA; the same read path on the schematic core drew 152.0 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. By block group, from the same run, whose main run gives each group its own supply:
+The average supply current at 100 M reads/s is 208.0 uA at tt with the drawn sense core (the CI run of the results table), against the specification's 150 uA; the same read path on the schematic core drew 152.0 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. By block group, from the same run, whose main run gives each group its own supply:
 
 | Group | uA |
 |---|---|
-| Wordline, control and logic drivers with their lines | 41.3 |
-| Column precharge and calsw | 17.1 |
-| Sense core (preamplifier, DAC, latch) | 74.7 |
-| Timer | 55.0 |
-| Bias | 19.6 |
+| Wordline, control and logic drivers with their lines | 40.2 |
+| Column precharge and calsw | 17.0 |
+| Sense core (preamplifier, DAC, latch) | 77.0 |
+| Timer | 54.3 |
+| Bias | 19.5 |
 | Array, mux and write driver | 0.1 |
-| Total | 207.7 |
+| Total | 208.0 |
 
 About 33 uA of it flows all the time (bias 20 uA and DAC units 13 uA), so the current at a lower read rate falls towards that level. The rest is charge moved at each read, much of it on the drawn core's wiring.
 
