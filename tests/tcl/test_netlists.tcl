@@ -14,8 +14,7 @@ proc case_clashes {text} {
             set element [string tolower [string index [lindex $words 0] 0]]
             switch $element {
                 x { lappend nets {*}[lindex [bench::instance_parts $words] 0] }
-                m { lappend nets {*}[lrange $words 1 4] }
-                e - g { lappend nets {*}[lrange $words 1 4] }
+                m - e - g { lappend nets {*}[lrange $words 1 4] }
                 default { lappend nets {*}[lrange $words 1 2] }
             }
         }
