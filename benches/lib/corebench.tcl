@@ -44,7 +44,7 @@ proc corebench::timeline {release} {
 }
 
 # deck of the sense core with timer, bias, calsw, drivers and logic
-proc corebench::deck_body {context library saves latch_nodes} {
+proc corebench::deck_body {context library saves latch_nodes {extra {}}} {
     variable line_cap
     variable couple_cap
     set vdd [dict get $context vdd]
@@ -87,7 +87,7 @@ proc corebench::deck_body {context library saves latch_nodes} {
 
     append body "* Reference current from its own bench supply\n"
     append body "Vbench bench 0 $vdd\n"
-    append body "Vreference reference 0 1.2\n"
+    append body "Vreference reference 0 PWL(0 1.2 1 1.2)\n"
     append body "XRreference reference reference_meter 0 sky130_fd_pr__res_high_po w=0.35 l=119.5\n"
     append body "Vreference_meter reference_meter 0 0\n"
     append body "Freference bench iref Vreference_meter 1\n\n"
@@ -143,11 +143,14 @@ proc corebench::deck_body {context library saves latch_nodes} {
         append body " $item"
     }
     append body "\n"
+    if {$extra ne {}} {
+        append body "\n$extra\n"
+    }
     return $body
 }
 
 # write the deck and start ngspice in the run folder, saving the operating point's vectors too
-proc corebench::start {run_context file title {saves {}}} {
+proc corebench::start {run_context file title {saves {}} {extra {}}} {
     variable chan
     variable context
     variable condition
@@ -158,7 +161,7 @@ proc corebench::start {run_context file title {saves {}}} {
     set netlist [read $handle]
     close $handle
     set latch_nodes [lmap net {sa sb} {bench::inner_node $netlist sense_core xcore xlat.$net}]
-    set body [corebench::deck_body $context $library $saves $latch_nodes]
+    set body [corebench::deck_body $context $library $saves $latch_nodes $extra]
     bench::spiceinit $context
     cd [dict get $context dir]
 
@@ -280,6 +283,7 @@ proc corebench::set_condition {release {ripple_phase {}} {common_mode 0.0}} {
     set sae [dict get $timing sae]
     set sae_off [dict get $timing sae_off]
     corebench::alter "@vsupply\[pwl\] = [corebench::pwl [list 0 $vdd 1 $vdd]]"
+    corebench::alter "@vreference\[pwl\] = [corebench::pwl {0 1.2 1 1.2}]"
     corebench::alter "@vrst\[pwl\] = [corebench::pwl {0 0 1 0}]"
     corebench::alter "@vclk\[pulse\] = [corebench::pwl [list 0 $vdd 1 100p 100p 9.9n 20n]]"
     corebench::alter "@vpre\[pwl\] = [corebench::pwl [list 0 0 $release 0 [expr {$release + 100e-12}] $vdd]]"
@@ -612,16 +616,33 @@ proc corebench::gain {{low -0.1} {high 0.1}} {
 
 # calibrate from the supply ramp, returning the code
 proc corebench::calibrate {} {
-    variable chan
     variable context
     variable ramp
     variable release_delay
+    set vdd [dict get $context vdd]
+    return [corebench::calibrate_after [list 0 0 $ramp $vdd] [expr {$ramp + $release_delay}] 0]
+}
+
+# calibrate with the supply on the given points, releasing reset at release
+# With follow set, the reference voltage follows the supply in proportion, as
+# a reference generator on the same supply would; otherwise it stands at 1.2 V.
+proc corebench::calibrate_after {supply release follow} {
+    variable chan
+    variable context
     variable condition
     set vdd [dict get $context vdd]
 
-    set release [expr {$ramp + $release_delay}]
     set stop [expr {$release + 40 * 20e-9}]
-    corebench::alter "@vsupply\[pwl\] = [corebench::pwl [list 0 0 $ramp $vdd]]"
+    corebench::alter "@vsupply\[pwl\] = [corebench::pwl $supply]"
+    if {$follow} {
+        set reference {}
+        foreach {time level} $supply {
+            lappend reference $time [expr {1.2 * $level / $vdd}]
+        }
+        corebench::alter "@vreference\[pwl\] = [corebench::pwl $reference]"
+    } else {
+        corebench::alter "@vreference\[pwl\] = [corebench::pwl {0 1.2 1 1.2}]"
+    }
     corebench::alter "@vrst\[pwl\] = [corebench::pwl [list 0 0 $release 0 [expr {$release + 100e-12}] $vdd]]"
     corebench::alter "@vclk\[pulse\] = [corebench::pwl [list 0 $vdd [expr {$release - 10e-9}] 100p 100p 9.9n 20n]]"
     variable holding 0
