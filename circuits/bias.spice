@@ -60,11 +60,21 @@ XMP3C p3s_2 VBP p3s_3 p3s_3 sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 XMP3D p3s_3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 
 * start-up
-* The pull-up takes its source from VBQ, so it is off once the core runs and the
-* start-up path draws no current.
-XMSU kick VBN VBQ VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, off when VBQ is below VBN plus a threshold
-XMSD kick VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSTART VBQ kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up device, pulls VBQ down while VBN is low
+* The start-up compares the current that VBN sets in a reference unit with a
+* fixed fraction of IREF, so it fires whenever the core carries too little,
+* whatever level the charge left on the bias capacitors holds VBN at. It acts
+* while idle is high and draws about 0.2 uA once the core runs.
+XMSR sref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ IREF/96, about 0.1 uA, the threshold
+XMSQ sref sref VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gates, so 0.1 uA pulls sref down soon after a fast ramp
+XMSK idle sref VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the threshold into idle
+XMSN idle VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about I_T/9, several times the threshold once the core runs, so idle rests near VSS
+XCS idle VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, lifts idle with a fast ramp before IREF has charged its mirror gates
+XMSTART VBQ idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls VBQ down while idle is high, so the mirror charges VBN
+* VBC's feed is I_T/8 into about 0.3 pF, which took most of 1 us to charge after
+* a fast ramp, and the VBN reference and the VOP replica conduct only through
+* their cascodes. The follower lifts VBC to about idle less a threshold, below
+* VBC's level at every corner, and is off once idle falls.
+XMSC VDD idle VBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower onto VBC while idle is high
 
 * feed the VBC diode
 * Taken from VBQ, not VBP, because the VBP branch needs VBC to conduct and the two
@@ -94,13 +104,17 @@ XMR5B r5s_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 
 * sink IREF
 XMI1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6 $ six long fingers, IREF/6 each, in the w >= 7 bin
-XR3 IREF VBS VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ ripple filter, no DC current
+* The sink drains move VBS as VBC rises at start-up, and the sink mirror must come
+* within 5 %, about 1.5 mV of VBS at the cold corners. Near 46 kOhm this filter
+* held VBS off its level until 1.15 us after a 10 ns ramp at ss_cold.
+XR3 IREF VBS VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ ripple filter, no DC current, about 11 kOhm, 25 ns with the sink gates
 
-* mirror IREF/6 into VBU
-* One sink finger rather than a fraction of one, because the DAC gates hold about
-* 1 pF on VBU and IREF/12 could not pull it down within 1 us of a fast supply ramp.
-XMU1 VBU VBS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one sink finger
-XMU2 VBU VBU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 $ four DAC units, IREF/24 each
+* mirror IREF/3 into VBU
+* The DAC gates hold about 1 pF on VBU, which a fast supply ramp lifts to VDD.
+* Two sink fingers pull it down. With one, the bias came within 5 % only 1.21 us
+* after a 10 ns ramp at ss_cold, VOP last.
+XMU1 VBU VBS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ two sink fingers
+XMU2 VBU VBU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 $ eight DAC units, IREF/24 each
 
 * hold the biases against supply ripple
 * VOP is held to 1.8 pF because 4 pF delayed its settling past 1 us at ss_cold.

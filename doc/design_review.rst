@@ -392,3 +392,9 @@ their rows stay open in ``signoff/pending``.
      - serious
      - Buffer outputs renamed.
      - select_level, with kit buffers on every input of the column bench.
+   * - R39
+     - The bias stayed off after a 1 us supply interruption.
+     - sf_cold: 7.33 us to settle; calibration ended at code 31.
+     - serious
+     - Start-up compares VBN's reference current with IREF/96.
+     - bias_restart, restart_calibration, bias_start_loaded.

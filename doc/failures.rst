@@ -601,6 +601,72 @@ the wordline inputs have no buffer of the bench in front of them, each read
 raises its wordline by the delay from the SAE source to EN, not from the SAE
 port, so the wordline still rises as EN opens.
 
+Bias did not restart after a short supply interruption
+------------------------------------------------------
+The start-up leg took its gates from VBN: an inverter fed from VBQ drove the
+device that pulls VBQ down while VBN was low. With the supply off for 1 us,
+the charge left on VBN's capacitor held it near 0.53 V, the inverter stayed
+off, and the core crawled out of a low-current state over microseconds. The
+bias_restart bench loads the bias as the top level does (the drawn core, the
+timer's VBN stages, calsw, the control drivers and the logic in d_cosim) and
+turns VDD, the drivers' rail and the reference off for 1 us. On the old bias
+it came back within 5 % only 7.33 us after a 10 ns return at sf_cold, 5.18 us
+at ss_cold and 2.15 us at tt after a 1 us return, and a calibration released
+1 us after the return ended at code 31 with 31 to 34 mV of residual at tt,
+ss_cold and sf_cold (``signoff sim`` of bias_restart at the five corners on
+commit 32bcbe2). No bench had powered the bias down and up again, and the
+start-up deck ramps from 0 V with one tail stack as its load.
+
+The same bench showed the loaded bias slow from zero as well: 1.50 us at
+ss_cold and 1.41 us at sf_cold after a 10 ns ramp, and 1.04 us at fs_hot
+after 1 us (same run). After the 100 ns ramp from which the core benches
+calibrate 1 us later it took 1.45 us at ss_cold and 1.36 us at sf_cold
+(bias_restart at ramp_ns=100 on a copy of commit 32bcbe2), so those
+calibrations took their first decisions before the bias had settled. VBC's
+feed (I_T/8 into about 0.3 pF), VBU's mirror (IREF/6 into about 1.2 pF that a
+fast ramp lifts to VDD) and the VBS filter (46 kOhm with 2 pF, against a sink
+mirror that must come within about 1.5 mV) set those times.
+
+The start-up now compares the current that VBN sets in a reference unit with
+IREF/96 and pulls VBQ down while it is the smaller, whatever level VBN holds.
+A MIM capacitor lifts its output with a fast ramp before IREF has charged the
+mirror gates, and a follower lifts VBC while it acts. VBU's mirror carries
+IREF/3 and the VBS filter is 11 kOhm. The bias is then within 5 % at most
+0.80 us after the supply reaches its value, from zero and after 1 us off, at
+ramps of 10 ns and 1 us at every corner, the calibration after the
+interruption ends within 1.06 mV (whole read-path ``signoff run`` on the
+working tree after commit 32bcbe2), and
+the start-up deck gives at most 0.53 us. In scratch decks of the same
+transient the bias also came back within 0.76 us after 0.1 us and 10 us off.
+The read path draws 1.9 uA more at tt, most of it the second sink finger. Tried
+first, in scratch decks of the bench's transient without the calibration:
+
+- A comparator of the core mirror's copy against IREF let go as soon as the
+  start-up device's own pull met it, with VBN still near 0 V: 1.75 us from a
+  1 us ramp at fs_hot.
+- A PMOS that charged VBN until the mirror's copy passed the threshold
+  conducted only above about 1.2 V of supply at ss_cold, and VBN ran
+  to the rail while VBC was still low: 1.28 us from a 1 us ramp at ss_cold.
+- VBN's reference against IREF/96 alone: 1.50 us at ss_cold from 10 ns.
+- A pull-down on VBU while the start-up acted turned the DAC units fully on,
+  and their current lifted VOP through the output holds to 1.45 V.
+
+The VBS filter's length and the VBU mirror's multipliers changed together
+the mismatch that the drawn core's devices draw from the seeded sequence: at
+sf_cold sample 5 all 59 of the drawn core's devices checked had
+other thresholds, while either change alone kept the draws. Each sample of
+the core benches is therefore a new draw. On it supply_ripple reads 3.237 mV
+at sf_cold sample 5 against 2.919 mV (sample 1) on the old draw, bitline_cm
+holds everywhere (3.991 mV at sf_cold on the old draw), and trim_range has a
+value at ff_hot (whole read-path ``signoff run`` on the working tree after
+commit 32bcbe2). On five other samples at sf_cold (``--seed 100``) the old
+bias gave 4.625 mV of ripple shift and 3.841 mV of common-mode shift, and the
+new one 2.749 and 2.631 mV, so supply_ripple was met by its draw before.
+The dac bench, which runs without mismatch, gives a trim step of 3.887 mV at
+sf_cold against 2.58 mV before: the steps from code 12 to 13 and from 14 to
+15 are 3.89 and 0.98 mV, with 2.42 mV between them, as if the trips of
+codes 13 and 14 lay about 1.5 mV below their neighbours' line (same run).
+
 Attempts on rows not met
 ------------------------
 Each attempt names what was changed, the figure it gave and the run that gave

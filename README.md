@@ -174,7 +174,7 @@ The calibration logic (`rtl/sense_cal.sv`) has these ports.
 | cal_rel, cal_fire | out | data-line release and the half-cycle decision pulse |
 | done | out | code valid, found or forced |
 
-rst_n of the calibration logic must rise no earlier than 1 us after VDD reaches its value, so the bias has settled when the first decision is taken. During calibration, from reset release until done, keep one column selected with PRE_B high and every wordline off. The datasheet (`doc/datasheet.md`) gives the read cycle and the power-up sequence in full.
+rst_n of the calibration logic must rise no earlier than 1 us after VDD reaches its value, at power-up and again after any drop of the supply, so the bias has settled when the first decision is taken. During calibration, from reset release until done, keep one column selected with PRE_B high and every wordline off. The datasheet (`doc/datasheet.md`) gives the read cycle and the power-up sequence in full.
 
 ## Benches
 
@@ -189,13 +189,14 @@ Each bench is run by `signoff` at each corner and sample, in its own folder, wit
 | dac | Tcl, trip point at all 32 codes | step_mv, range_mv | 5 | 19.4 (4.9) |
 | model | Tcl, the dac bench's searches, then the model in Icarus | offset_error_mv, step_mv, offset_mv, strobe_ns, read_ns | 1 (tt) | 3.2 |
 | bias_start | ngspice deck, bias alone | settle_us at ramp_us 1 and 100 | 10 | 1.3 |
+| bias_restart | Tcl, bias with the loads of the top level and the logic, from zero and after 1 us off, then a calibration released 1 us after the return | start_us, restart_us, cal_code, residual_mv | 5 x 2 ramps | 8.7 (1.0) |
 | bias_match | ngspice deck, bias with the preamplifier's tail and auxiliary sources as loads, mismatch removed by alterparam for the nominal | it_dev_pct, it_ua, each side's load, load_spread_pct, vop_error_mv | 5 x 20 | 1.3 |
 | noise | ngspice deck, `.noise` at the window's DC point | preamp_gain, input_noise_uv (an estimate) | by hand; signoff runs no bench that no row uses | |
 | logic | Tcl, Verilator testbench around the model and the Icarus reset test | failures, unknown_outputs | 1 | 0.2 |
 | flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 | 1.8 |
 | core_latch | ngspice deck, two drawn cores at +/-10 mV (sense_core configuration) | errors, split_min_mv | 3 | |
 
-The whole `.ci/run` of that commit took 2775 s (46.3 minutes) on a clean clone: the read-path rows 2582 s with about 340 CPU-minutes in the benches, its three planted faults 155 s, and the build, the tests and the sense core's configuration the rest. Earlier runs of commits e1ffa5f, 74299b0, eaafa89 and 68210b5 took 2546 s, 2908 s, 2639 s and 2979 s. The time moves by about 10 % from run to run, so the project's 45 minutes are not held, and `ci_time` stands in `signoff/pending`. The column bench takes 19 to 28 minutes a corner (a wordline-width search of 3.9 to 10.0 minutes and a main run of 14.8 to 17.7), with a kit buffer in front of every digital input but the wordlines, and the core benches' trials evaluate the extraction's 243 devices, the bias's 39 and the timer's 80 at every step.
+The whole `.ci/run` of that commit took 2775 s (46.3 minutes) on a clean clone: the read-path rows 2582 s with about 340 CPU-minutes in the benches, its three planted faults 155 s, and the build, the tests and the sense core's configuration the rest. Earlier runs of commits e1ffa5f, 74299b0, eaafa89 and 68210b5 took 2546 s, 2908 s, 2639 s and 2979 s. The time moves by about 10 % from run to run, so the project's 45 minutes are not held, and `ci_time` stands in `signoff/pending`. The column bench takes 19 to 28 minutes a corner (a wordline-width search of 3.9 to 10.0 minutes and a main run of 14.8 to 17.7), with a kit buffer in front of every digital input but the wordlines, and the core benches' trials evaluate the extraction's 243 devices, the bias's 42 and the timer's 80 at every step.
 
 ### Trials on the sense core
 

@@ -65,8 +65,8 @@ The sense amplifier reads correctly with a bitline split of 60 mV or less at the
 
 ## Power-up and calibration
 
-1. Ramp VDD and IREF. The bias settles within 1 us of the supply reaching its value.
-2. Hold rst_n low until at least 1 us after VDD has reached its value.
+1. Ramp VDD and IREF together. With the loads of the read path the bias comes within 5 % of its levels at most 0.80 us after the supply reaches its value, at ramps of 10 ns and 1 us at every corner, from zero and after the supply has been off for 1 us (bias_start_loaded and bias_restart); the bias alone takes at most 0.53 us after ramps of 1 and 100 us (bias_startup).
+2. Hold rst_n low until at least 1 us after VDD has reached its value. After the supply has dropped, hold rst_n low again until 1 us after VDD is back and calibrate as at power-up: a calibration so timed after 1 us off leaves at most 1.06 mV of residual offset at every corner without mismatch (restart_calibration).
 3. During calibration keep one column selected with PRE_B high and every wordline off, so that each decision sees the capacitance of a read.
 4. Release rst_n. The search starts at code 10000, takes three decisions per bit and finishes 23 clock cycles after the release, when done rises and cal falls. The specification allows 40 cycles.
 
@@ -164,6 +164,7 @@ Every figure in the results table comes from a simulation in ngspice with the PD
 - Mismatch is simulated on the sense core benches (core_cal with 20 samples, core_psr with 5, at each corner) and on the bias deck (bias_match with 20 samples at each corner). The column bench and the dac bench run without mismatch. The DAC's largest step over mismatch was run on the schematic only.
 - Noise is an estimate from `.noise`, as above. Transient simulations are noiseless, so a decision near balance is always repeatable in simulation, and the logic's majority vote is exercised with a model that gives disagreeing votes.
 - Antenna rules and metal density of the drawn core are not checked, and the core has no LEF view.
+- The bias's start-up is shown on its own from zero (bias_startup) and with the loads of the read path from zero and after 1 us off, at ramps of 10 ns and 1 us and without mismatch (bias_restart). Other interruptions, 0.1 and 10 us off, were run only in scratch decks of the same transient.
 - The bias block is a schematic of series-parallel composites. Each level of a composite sits in a well of its own tied to its source, so the n-channel levels need deep n-well when the block is drawn, and each level of parallel units is simulated as one instance whose m and mult equal its count.
 - The calibration logic is checked in simulation and through the stock flow, not in silicon timing with the read path.
 - Supply crossings outside the five corners are recorded in `doc/crossings.rst`. At the fast and hot corners with a 1.62 V supply the auxiliary sources and the tail cascode lose their headroom.
