@@ -132,12 +132,9 @@ if {[catch {
     }
 
     # the residual offset at the calibrated code, on a settled bias
-    corebench::set_condition [expr {[dict get $options release_ns] * 1e-9}]
-    corebench::force_code $code
-    set opening 4e-3
-    set gain [corebench::gain 0.0 $opening]
-    set resolution [expr {[dict get $options resolution_mv] * 1e-3 / $gain}]
-    set result [corebench::trip [expr {$opening / 2.0}] [expr {$opening / 2.0}] $resolution]
+    set scale [corebench::scale_search $code [expr {[dict get $options release_ns] * 1e-9}] [dict get $options resolution_mv]]
+    set half [expr {[dict get $scale opening] / 2.0}]
+    set result [corebench::trip $half $half [dict get $scale resolution]]
     set residual [expr {[dict get $result split] * 1e3}]
     bench::say "residual [format %.3f $residual] mV at code $code, $corebench::trial_count transients"
 } message]} {

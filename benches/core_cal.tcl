@@ -52,12 +52,10 @@ if {[catch {
     bench::say "calibrated to code $code in [format %.1f [dict get $calibration cycles]] cycles after reset release"
 
     # scale the search to the coupling of the drive into the lines
-    # The two trials of the gain open the first search's window too.
-    corebench::set_condition [expr {[dict get $options release_ns] * 1e-9}]
-    corebench::force_code $code
-    set opening 4e-3
-    set gain [corebench::gain 0.0 $opening]
-    set resolution [expr {[dict get $options resolution_mv] * 1e-3 / $gain}]
+    set scale [corebench::scale_search $code [expr {[dict get $options release_ns] * 1e-9}] [dict get $options resolution_mv]]
+    set gain [dict get $scale gain]
+    set resolution [dict get $scale resolution]
+    set opening [dict get $scale opening]
     set width [expr {0.5e-3 / $gain}]
 
     # every search at the run temperature first, each code searched once

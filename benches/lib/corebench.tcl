@@ -614,6 +614,18 @@ proc corebench::gain {{low -0.1} {high 0.1}} {
     return $gain
 }
 
+# hold a code under a read's timing and scale a search to the drive's coupling into the lines
+# Returns the drive gain, the drive that resolves resolution_mv of split, and
+# the drive of the gain's second trial, which with the first at no drive
+# opens the first search's window.
+proc corebench::scale_search {code release resolution_mv} {
+    corebench::set_condition $release
+    corebench::force_code $code
+    set opening 4e-3
+    set gain [corebench::gain 0.0 $opening]
+    return [dict create gain $gain resolution [expr {$resolution_mv * 1e-3 / $gain}] opening $opening]
+}
+
 # calibrate from the supply ramp, returning the code
 proc corebench::calibrate {} {
     variable context
