@@ -621,8 +621,9 @@ The same bench showed the loaded bias slow from zero as well: 1.50 us at
 ss_cold and 1.41 us at sf_cold after a 10 ns ramp, and 1.04 us at fs_hot
 after 1 us (same run). After the 100 ns ramp from which the core benches
 calibrate 1 us later it took 1.45 us at ss_cold and 1.36 us at sf_cold
-(bias_restart at ramp_ns=100 on a copy of commit 32bcbe2), so those
-calibrations took their first decisions before the bias had settled. VBC's
+(bias_restart at ramp_ns=100 on a copy of commit 32bcbe2), so at the cold
+corners those calibrations took their first decisions before the bias had
+settled. VBC's
 feed (I_T/8 into about 0.3 pF), VBU's mirror (IREF/6 into about 1.2 pF that a
 fast ramp lifts to VDD) and the VBS filter (46 kOhm with 2 pF, against a sink
 mirror that must come within about 1.5 mV) set those times.
@@ -634,38 +635,37 @@ mirror gates, and a follower lifts VBC while it acts. VBU's mirror carries
 IREF/3 and the VBS filter is 11 kOhm. The bias is then within 5 % at most
 0.80 us after the supply reaches its value, from zero and after 1 us off, at
 ramps of 10 ns and 1 us at every corner, the calibration after the
-interruption ends within 1.06 mV (whole read-path ``signoff run`` on the
-working tree after commit 32bcbe2), and
-the start-up deck gives at most 0.53 us. In scratch decks of the same
-transient the bias also came back within 0.76 us after 0.1 us and 10 us off.
-The read path draws 1.9 uA more at tt, most of it the second sink finger. Tried
-first, in scratch decks of the bench's transient without the calibration:
+interruption ends within 1.06 mV (CI run of commit 4e4e10d), and the
+start-up deck gives at most 0.53 us. In scratch decks of the same transient
+the bias also came back within 0.76 us after 0.1 us and 10 us off. The read
+path draws 1.9 uA more at tt, most of it the second sink finger. Tried first,
+in scratch decks of the bench's transient without the calibration:
 
 - A comparator of the core mirror's copy against IREF let go as soon as the
   start-up device's own pull met it, with VBN still near 0 V: 1.75 us from a
   1 us ramp at fs_hot.
 - A PMOS that charged VBN until the mirror's copy passed the threshold
-  conducted only above about 1.2 V of supply at ss_cold, and VBN ran
-  to the rail while VBC was still low: 1.28 us from a 1 us ramp at ss_cold.
+  conducted only above about 1.2 V of supply at ss_cold, and VBN ran to the
+  rail while VBC was still low: 1.28 us from a 1 us ramp at ss_cold.
 - VBN's reference against IREF/96 alone: 1.50 us at ss_cold from 10 ns.
 - A pull-down on VBU while the start-up acted turned the DAC units fully on,
   and their current lifted VOP through the output holds to 1.45 V.
 
 The VBS filter's length and the VBU mirror's multipliers changed together
 the mismatch that the drawn core's devices draw from the seeded sequence: at
-sf_cold sample 5 all 59 of the drawn core's devices checked had
-other thresholds, while either change alone kept the draws. Each sample of
-the core benches is therefore a new draw. On it supply_ripple reads 3.237 mV
-at sf_cold sample 5 against 2.919 mV (sample 1) on the old draw, bitline_cm
-holds everywhere (3.991 mV at sf_cold on the old draw), and trim_range has a
-value at ff_hot (whole read-path ``signoff run`` on the working tree after
-commit 32bcbe2). On five other samples at sf_cold (``--seed 100``) the old
-bias gave 4.625 mV of ripple shift and 3.841 mV of common-mode shift, and the
-new one 2.749 and 2.631 mV, so supply_ripple was met by its draw before.
-The dac bench, which runs without mismatch, gives a trim step of 3.887 mV at
-sf_cold against 2.58 mV before: the steps from code 12 to 13 and from 14 to
-15 are 3.89 and 0.98 mV, with 2.42 mV between them, as if the trips of
-codes 13 and 14 lay about 1.5 mV below their neighbours' line (same run).
+sf_cold sample 5 all 59 of the drawn core's devices checked had other
+thresholds, while either change alone kept the draws. Each sample of the core
+benches is therefore a new draw. On it supply_ripple reads 3.237 mV at sf_cold
+sample 5 against 2.919 mV (sample 1) on the old draw, and bitline_cm holds at
+every corner (3.991 mV at sf_cold on the old draw; CI run of commit 4e4e10d).
+On five other samples at sf_cold (``--seed 100``) the old bias gave 4.625 mV
+of ripple shift and 3.841 mV of common-mode shift, and the new one 2.749 and
+2.631 mV, so supply_ripple was met by its draw before. The dac bench, which
+runs without mismatch, now has a value at ff_hot (trim_range 33.07 mV) and
+gives a trim step of 3.887 mV at sf_cold against 2.58 mV before: the steps
+from code 12 to 13 and from 14 to 15 are 3.89 and 0.98 mV, with 2.42 mV
+between them, as if the trips of codes 13 and 14 lay about 1.5 mV below their
+neighbours' line (same run).
 
 Attempts on rows not met
 ------------------------
@@ -893,5 +893,12 @@ named.
        (read-path rows 2582 s with about 340 CPU-minutes, faults 155 s). The
        column bench took 113.4 CPU-minutes against 97.0, and the unchanged
        core benches 8 to 18 % more than in the run of commit e1ffa5f.
+   * - ci_time
+     - None aimed at the time; the bias of "Bias did not restart after a
+       short supply interruption" and its bench of ten short runs.
+     - 2523 s for ``.ci/run`` on a clean clone of commit 4e4e10d, exit 0
+       (read-path rows 2308 s with about 305 CPU-minutes, faults 175 s).
+       The column bench took 98.7 CPU-minutes against 113.4, core_cal 119.3
+       against 137.9 and bias_restart 9.0.
 
 The rows still missed are listed in ``signoff/pending`` with their figures.

@@ -52,15 +52,11 @@ def offsets(spec, out):
     print(f"plots: offset_trim.png from {found} samples")
 
 
-# The dac bench gave no trip list at ff_hot in the CI run of commit e1ffa5f
-TRANSFER_CORNERS = ["tt", "ss_cold", "fs_hot"]
-
-
 def transfer(spec, out):
-    """Trip point against trim code at three corners"""
+    """Trip point against trim code at every corner"""
     print("plots: trim transfer from the dac bench")
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
-    for corner in TRANSFER_CORNERS:
+    for corner in CORNERS:
         log = spec / "dac" / corner / "command.log"
         match = re.search(r"trips \(mV, code 0 to 31\): ([-\d. ]+)", log.read_text())
         if not match:

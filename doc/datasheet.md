@@ -78,55 +78,58 @@ To override the trim, hold trim_force high and apply the code on trim_code. The 
 
 <!-- results table, written by doc/results_table.py -->
 
-Figures of the CI run of commit a8e9ba8. Each corner gives the worst run there, over every mismatch sample where the row has samples.
+Figures of the CI run of commit 4e4e10d. Each corner gives the worst run there, over every mismatch sample where the row has samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Wordline rise to latched data (t_read) | at most 3 ns | 1.677 | 2.682 | 1.261 | 2.592 | 1.407 | layout (sense core) | met |
-| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 1.532 (sample 1) | 1.749 (sample 19) | 2.486 (sample 4) | 2.653 (sample 10) | **5.39 (sample 14)** | layout (sense core) | missed |
+| Wordline rise to latched data (t_read) | at most 3 ns | 1.674 | 2.686 | 1.26 | 2.58 | 1.406 | layout (sense core) | met |
+| Residual input offset after calibration, magnitude, mismatch run (offset_residual) | at most 4 mV | 1.574 (sample 8) | 1.464 (sample 17) | 2.846 (sample 10) | 2.132 (sample 11) | **4.037 (sample 2)** | layout (sense core) | missed |
 | Read errors on a checkerboard after calibration (read_errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
-| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 53.98 | 55.67 | 53.14 | 54.1 | 54.09 | layout (sense core) | met |
-| Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV | 1.027 (sample 1) | 1.36 (sample 5) | 1.896 (sample 1) | 2.919 (sample 1) | 1.426 (sample 3) | layout (sense core) | met |
-| Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV | 0.4925 (sample 5) | 0.7005 (sample 1) | 0.869 (sample 1) | **3.991 (sample 1)** | 1.636 (sample 1) | layout (sense core) | missed |
+| Largest bitline split at sense time in the read-error run (read_split) | at most 60 mV | 54.54 | 55.74 | 53.24 | 54.28 | 54.17 | layout (sense core) | met |
+| Calibrated offset shift under 100 mVpp 200 MHz VDD ripple, worst of four phases (supply_ripple) | at most 3 mV | 0.419 (sample 1) | 1.736 (sample 3) | 1.305 (sample 4) | **3.237 (sample 5)** | 1.434 (sample 4) | layout (sense core) | missed |
+| Calibrated offset shift with the bitline common mode 150 mV below precharge (bitline_cm) | at most 3 mV | 0.3085 (sample 4) | 0.3645 (sample 3) | 0.661 (sample 2) | 1.105 (sample 1) | 1.935 (sample 2) | layout (sense core) | met |
 | Calibration time after reset release, 50 MHz clock (cal_time) | at most 40 cycles | 23 | 23 | 23 | 23 | 23 | layout (sense core) | met |
-| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV |  |  |  |  |  | layout (sense core) | no value |
-| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV |  |  |  |  |  | layout (sense core) | no value |
-| Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.8375 (ramp_us=1) | 0.9125 (ramp_us=1) | 0.8325 (ramp_us=1) | 0.7375 (ramp_us=1) | 0.9725 (ramp_us=1) | schematic | met |
+| Largest input-referred step of the trim DAC between adjacent codes (trim_step) | at most 2 mV | **2.439** | **2.503** | **2.662** | **3.887** | **2.628** | layout (sense core) | missed |
+| Input-referred trim range, the smaller of the two directions (trim_range) | at least 25 mV | 33.44 | 33.55 | 33.07 | 35.92 | 33.49 | layout (sense core) | met |
+| Self-biased reference settled within 5% after the supply reaches its corner value (bias_startup) | at most 1 us | 0.3275 (ramp_us=1) | 0.5325 (ramp_us=1) | 0.0725 (ramp_us=1) | 0.5225 (ramp_us=1) | 0.2875 (ramp_us=1) | schematic | met |
 | Pattern written and read back without error at the typical corner (read_typical) | at most 0 | 0 |  |  |  |  | layout (sense core) | met |
-| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **208** |  |  |  |  | layout (sense core) | missed |
-| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.419 |  |  |  |  | layout (sense core) | met |
+| Average supply current at 100 M reads per second, sixteen columns and wordline (supply_current) | at most 150 uA | **209.9** |  |  |  |  | layout (sense core) | missed |
+| Model against schematic, offset at every trim code, largest difference (model_offset) | at most 1.5 mV | 0.3885 |  |  |  |  | layout (sense core) | met |
 | Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 |  |  |  |  | configured | met |
 | Reset test in Icarus, outputs that are unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  | configured | met |
 | Routing, DRC and antenna violations of the calibration logic after the stock flow (flow_violations) | at most 0 | 0 |  |  |  |  | configured | met |
 | Worst setup slack of the logic, slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 3.221 |  |  |  |  | configured | met |
 | Worst hold slack of the logic, slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.1595 |  |  |  |  | configured | met |
-| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported | 0.2595 (sample 5) | 0.7858 (sample 13) | 0.9515 (sample 19) | 0.8533 (sample 7) | 1.03 (sample 7) | layout (sense core) | stretch, reported |
-| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV | 1.532 (sample 1) | 1.749 (sample 19) | **2.486 (sample 4)** | **2.653 (sample 10)** | **5.39 (sample 14)** | layout (sense core) | stretch, reported |
-| Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV | **1.027 (sample 1)** | **1.36 (sample 5)** | **1.896 (sample 1)** | **2.919 (sample 1)** | **1.426 (sample 3)** | layout (sense core) | stretch, reported |
-| Tail unit current against the same run without mismatch (bias_current_match) | at most 10 % | 5.757 (sample 19) | 7.479 (sample 19) | 4.175 (sample 19) | 6.881 (sample 19) | 4.423 (sample 19) | schematic | met |
-| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV | **8.948 (sample 14)** | **10.84 (sample 16)** | **12.2 (sample 16)** | **9.309 (sample 16)** | **15.89 (sample 12)** | layout (sense core) | missed |
+| Input offset before trim, magnitude, mismatch run (offset_pretrim) | reported | 0.4765 (sample 7) | 0.4355 (sample 20) | 0.718 (sample 8) | 0.3628 (sample 7) | 0.103 (sample 18) | layout (sense core) | stretch, reported |
+| Residual input offset after calibration, stretch (offset_residual_stretch) | at most 2 mV | 1.574 (sample 8) | 1.464 (sample 17) | **2.846 (sample 10)** | **2.132 (sample 11)** | **4.037 (sample 2)** | layout (sense core) | stretch, reported |
+| Calibrated offset shift under VDD ripple, stretch (supply_ripple_stretch) | at most 1 mV | 0.419 (sample 1) | **1.736 (sample 3)** | **1.305 (sample 4)** | **3.237 (sample 5)** | **1.434 (sample 4)** | layout (sense core) | stretch, reported |
+| Tail unit current against the same run without mismatch (bias_current_match) | at most 10 % | 5.649 (sample 19) | 7.332 (sample 19) | 4.095 (sample 19) | 6.745 (sample 19) | 4.338 (sample 19) | schematic | met |
+| Residual offset with the code from calibration at one temperature, measured at the other extreme (residual_after_temperature_change) | at most 4 mV | **11.29 (sample 6)** | **12.54 (sample 6)** | **13.77 (sample 6)** | **10.28 (sample 6)** | **18.1 (sample 6)** | layout (sense core) | missed |
 | Read errors of another column right after a write, select off between the accesses (other_column_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Read errors with a full-length wordline pulse and in the read after it (full_pulse_read) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
 | Cells in any column whose state changed without being written (load_cell_flips) | at most 0 | 0 | 0 | 0 | 0 | 0 | layout (sense core) | met |
-| Drive of the selected column's mux gates at each strobe, the weaker gate against VDD, selects from a kit buffer (select_level) | at least 95 % | 99.86 | 99.89 | 99.85 | 99.95 | 99.93 | layout (sense core) | met |
-| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | **39.74** | **38.48** | **42.59** | 2.471 | **45.12** | layout (sense core) | missed |
-| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | **61.05** | **42.34** | **95.5** | 0.4261 | **98.96** | layout (sense core) | missed |
-| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit, sink and sink cascode devices at the strobe (window_saturation) | at least 50 mV | 201.5 | 167.8 | **1.762** | **-9.337** | **-27.44** | layout (sense core) | missed |
-| Load current at the strobe against the sample's own settled value, larger side (window_load_current_samples) | at most 20 % | **53.71 (sample 6)** | **48.64 (sample 6)** | **51.73 (sample 6)** | **61.13 (sample 1)** | **55.07 (sample 6)** | layout (sense core) | missed |
-| Output common mode at the strobe against the sample's own settled value (window_common_mode_samples) | at most 30 mV | **80.63 (sample 4)** | **52.74 (sample 4)** | **110.8 (sample 4)** | 24.85 (sample 12) | **111.6 (sample 15)** | layout (sense core) | missed |
+| Drive of the selected column's mux gates at each strobe, the weaker gate against VDD, selects from a kit buffer (select_level) | at least 95 % | 99.86 | 99.89 | 99.85 | 99.96 | 99.93 | layout (sense core) | met |
+| Load current at the strobe against its settled value, larger side (window_load_current) | at most 20 % | **39.75** | **38.36** | **42.59** | 2.489 | **45.14** | layout (sense core) | missed |
+| Output common mode at the strobe against its settled value (window_common_mode) | at most 30 mV | **61.08** | **42.17** | **95.67** | 0.3264 | **99.02** | layout (sense core) | missed |
+| Smallest margin into saturation of the tail, cascode, auxiliary, DAC unit, sink and sink cascode devices at the strobe (window_saturation) | at least 50 mV | 201.5 | 167.6 | **1.738** | **-9.382** | **-27.49** | layout (sense core) | missed |
+| Load current at the strobe against the sample's own settled value, larger side (window_load_current_samples) | at most 20 % | **48.39 (sample 4)** | **44.29 (sample 4)** | **49.68 (sample 6)** | **46.42 (sample 10)** | **53.99 (sample 6)** | layout (sense core) | missed |
+| Output common mode at the strobe against the sample's own settled value (window_common_mode_samples) | at most 30 mV | **76.23 (sample 4)** | **50.24 (sample 4)** | **107.3 (sample 7)** | **30.45 (sample 10)** | **109.6 (sample 7)** | layout (sense core) | missed |
 | Calibrated code less the code whose trip point lies nearest zero, mean over the samples (calibration_miss) | at most 0.25 code |  |  |  |  |  | layout (sense core) | met |
-| Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 16.31 | 17.84 | 14.47 |  |  | layout (sense core) | met |
+| Self-biased reference settled within 5% after the supply first reaches its corner value, loaded as in the top level (bias_start_loaded) | at most 1 us | 0.644 (ramp_ns=10) | 0.8044 (ramp_ns=10) | 0.624 (ramp_ns=10) | 0.753 (ramp_ns=10) | 0.7285 (ramp_ns=10) | layout (sense core) | met |
+| Self-biased reference back within 5% of its levels after the supply returns from 1 us off, loaded as in the top level (bias_restart) | at most 1 us | 0.6184 (ramp_ns=10) | 0.7069 (ramp_ns=10) | 0.6071 (ramp_ns=10) | 0.6513 (ramp_ns=10) | 0.7026 (ramp_ns=10) | layout (sense core) | met |
+| Residual input offset of a calibration released 1 us after the supply returns from 1 us off (restart_calibration) | at most 4 mV | 1.041 (ramp_ns=1000) | 0.1065 (ramp_ns=1000) | 0.507 (ramp_ns=1000) | 0.928 (ramp_ns=1000) | 1.061 (ramp_ns=1000) | layout (sense core) | met |
+| Preamplifier output split of the right sign at the strobe, 10 mV input either way, code 16 (preamp_split) | at least 5 mV | 16.31 | 17.85 | 14.51 |  |  | layout (sense core) | met |
 | Wrong decisions of the two cores, 10 mV input either way, code 16 (decision) | at most 0 | 0 | 0 | 0 |  |  | layout (sense core) | met |
 
 <!-- end of results table -->
 
-Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.68 ns, but its preamplifier is slow: its outputs settle with a time constant near 2 ns at tt and the hot corners, and at the strobe they still lie 40 to 110 mV from their settled level. The residual offset after calibration is at most 2.65 mV at tt, ss_cold, ff_hot and sf_cold, and reaches 5.39 mV at fs_hot, where one sample's offset before trim lies near the end of the trim range. The offset shift under supply ripple is at most 2.92 mV and under a bitline common-mode step 3.99 mV (sf_cold). The residual after a temperature change from the calibration temperature to the other extreme reaches 15.9 mV, so recalibrate after a large temperature change.
+Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.69 ns, but its preamplifier is slow: its outputs settle with a time constant near 2 ns at tt and the hot corners, and at the strobe they still lie 40 to 110 mV from their settled level. The residual offset after calibration is at most 2.85 mV at tt, ss_cold, ff_hot and sf_cold, and reaches 4.04 mV at fs_hot, where one sample's offset before trim (24.7 mV) lies near the end of the trim range and the search ends one code from the nearest. The offset shift under supply ripple is at most 3.24 mV (sf_cold) and under a bitline common-mode step 1.94 mV (fs_hot). The residual after a temperature change from the calibration temperature to the other extreme reaches 18.1 mV, so recalibrate after a large temperature change.
 
-The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset at fs_hot, the bitline common-mode shift at sf_cold, the residual after a temperature change, the trim step (2.44 to 2.76 mV against 2.0 mV, and no value at ff_hot), the trim range at ff_hot (no value), the supply current (208.0 uA against 150 uA), the calibration's mean miss at sf_cold (-0.30 code against 0.25), and five project rows on the preamplifier's operating point at the strobe.
+The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset at fs_hot, the supply-ripple shift at sf_cold (3.24 mV against 3 mV), the residual after a temperature change, the trim step (2.44 to 3.89 mV against 2.0 mV), the supply current (209.9 uA against 150 uA), the calibration's mean miss at sf_cold (-0.30 code against 0.25), and five project rows on the preamplifier's operating point at the strobe.
 
 ## Supply current
 
-The average supply current at 100 M reads/s is 208.0 uA at tt with the drawn sense core (the CI run of the results table), against the specification's 150 uA; the same read path on the schematic core drew 152.0 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. By block group, from the same run, whose main run gives each group its own supply:
+The average supply current at 100 M reads/s is 209.9 uA at tt with the drawn sense core (the CI run of the results table), against the specification's 150 uA; the same read path on the schematic core drew 152.0 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. By block group, from the same run, whose main run gives each group its own supply:
 
 | Group | uA |
 |---|---|
@@ -134,11 +137,11 @@ The average supply current at 100 M reads/s is 208.0 uA at tt with the drawn sen
 | Column precharge and calsw | 17.0 |
 | Sense core (preamplifier, DAC, latch) | 77.0 |
 | Timer | 54.3 |
-| Bias | 19.5 |
+| Bias | 21.4 |
 | Array, mux and write driver | 0.1 |
-| Total | 208.0 |
+| Total | 209.9 |
 
-About 33 uA of it flows all the time (bias 20 uA and DAC units 13 uA), so the current at a lower read rate falls towards that level. The rest is charge moved at each read, much of it on the drawn core's wiring.
+About 34 uA of it flows all the time (bias 21 uA and DAC units 13 uA), so the current at a lower read rate falls towards that level. The rest is charge moved at each read, much of it on the drawn core's wiring.
 
 ## Noise
 
@@ -146,7 +149,7 @@ The noise bench takes the preamplifier at its DC operating point with the window
 
 ## Plots
 
-The first three plots are drawn by `doc/plots.py` (`make plots`) from the CI run of the results table, on the drawn core, and the layout picture by `layout/plot_layout.py` (`make png`) from the drawn core's GDS. The offset plot shows the magnitude of the input offset of each mismatch sample before trim and after calibration, the trim transfer shows the trip point of every code at tt, ss_cold and fs_hot (the dac bench stopped on trials that were not monotonic at ff_hot), and the read shows the second checkerboard read of the column bench at tt.
+The first three plots are drawn by `doc/plots.py` (`make plots`) from the CI run of the results table, on the drawn core, and the layout picture by `layout/plot_layout.py` (`make png`) from the drawn core's GDS. The offset plot shows the magnitude of the input offset of each mismatch sample before trim and after calibration, the trim transfer shows the trip point of every code at each corner, and the read shows the second checkerboard read of the column bench at tt.
 
 ![Offset before and after calibration](offset_trim.png)
 
