@@ -106,12 +106,12 @@ XMR5B r5s_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 XMI1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6 $ six long fingers, IREF/6 each, in the w >= 7 bin
 * The sink drains move VBS as VBC rises at start-up, and the sink mirror must come
 * within 5 %, about 1.5 mV of VBS at the cold corners. Near 46 kOhm this filter
-* held VBS off its level until 1.15 us after a 10 ns ramp at ss_cold.
+* held VBS off its level until 1.12 us after a 10 ns ramp at ss_cold.
 XR3 IREF VBS VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ ripple filter, no DC current, about 11 kOhm, 25 ns with the sink gates
 
 * mirror IREF/3 into VBU
 * The DAC gates hold about 1 pF on VBU, which a fast supply ramp lifts to VDD.
-* Two sink fingers pull it down. With one, the bias came within 5 % only 1.21 us
+* Two sink fingers pull it down. With one, the bias came within 5 % only 1.11 us
 * after a 10 ns ramp at ss_cold, VOP last.
 XMU1 VBU VBS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ two sink fingers
 XMU2 VBU VBU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 $ eight DAC units, IREF/24 each
