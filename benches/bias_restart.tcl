@@ -53,20 +53,9 @@ set saves [list i(vtest_n) i(vtest_p) i(vtest_u) i(vtest_s) v(xbias.vcs) v(vbn) 
 # the supply and reference on the timeline, reset held low and the clock still
 proc power_cycle {stop} {
     global supply vdd
-    set reference {}
-    foreach {time level} $supply {
-        lappend reference $time [expr {1.2 * $level / $vdd}]
-    }
-    corebench::alter "@vsupply\[pwl\] = [corebench::pwl $supply]"
-    corebench::alter "@vreference\[pwl\] = [corebench::pwl $reference]"
+    corebench::power $supply 1
     corebench::alter "@vrst\[pwl\] = [corebench::pwl {0 0 1 0}]"
     corebench::alter "@vclk\[pulse\] = [corebench::pwl [list 0 $vdd 1 100p 100p 9.9n 20n]]"
-    corebench::alter "@vhold\[dc\] = 0"
-    foreach source {vpre vsae vripple} {
-        corebench::alter "@$source\[pwl\] = [corebench::pwl {0 0 1 0}]"
-    }
-    corebench::alter "@vsetp\[dc\] = 0"
-    corebench::alter "@vsetn\[dc\] = 0"
     corebench::transient $stop 5e-9
 }
 

@@ -635,16 +635,19 @@ proc corebench::calibrate {} {
     return [corebench::calibrate_after [list 0 0 $ramp $vdd] [expr {$ramp + $release_delay}] 0]
 }
 
-# calibrate with the supply on the given points, releasing reset at release
+# put the supply and the reference on the given points, with the logic driving the trim
 # With follow set, the reference voltage follows the supply in proportion, as
 # a reference generator on the same supply would; otherwise it stands at 1.2 V.
-proc corebench::calibrate_after {supply release follow} {
-    variable chan
+# The precharge, request, ripple and drive sources rest. Reset and clock are
+# the caller's.
+proc corebench::power {supply follow} {
     variable context
-    variable condition
+    variable holding 0
+    variable destroyed
+    if {$destroyed} {
+        error "corebench: a run of the logic after trials that dropped its event data"
+    }
     set vdd [dict get $context vdd]
-
-    set stop [expr {$release + 40 * 20e-9}]
     corebench::alter "@vsupply\[pwl\] = [corebench::pwl $supply]"
     if {$follow} {
         set reference {}
@@ -655,19 +658,24 @@ proc corebench::calibrate_after {supply release follow} {
     } else {
         corebench::alter "@vreference\[pwl\] = [corebench::pwl {0 1.2 1 1.2}]"
     }
-    corebench::alter "@vrst\[pwl\] = [corebench::pwl [list 0 0 $release 0 [expr {$release + 100e-12}] $vdd]]"
-    corebench::alter "@vclk\[pulse\] = [corebench::pwl [list 0 $vdd [expr {$release - 10e-9}] 100p 100p 9.9n 20n]]"
-    variable holding 0
-    variable destroyed
-    if {$destroyed} {
-        error "corebench: calibration after trials that dropped the logic's event data"
-    }
     corebench::alter "@vhold\[dc\] = 0"
-    corebench::alter "@vpre\[pwl\] = [corebench::pwl {0 0 1 0}]"
-    corebench::alter "@vsae\[pwl\] = [corebench::pwl {0 0 1 0}]"
-    corebench::alter "@vripple\[pwl\] = [corebench::pwl {0 0 1 0}]"
+    foreach source {vpre vsae vripple} {
+        corebench::alter "@$source\[pwl\] = [corebench::pwl {0 0 1 0}]"
+    }
     corebench::alter "@vsetp\[dc\] = 0"
     corebench::alter "@vsetn\[dc\] = 0"
+}
+
+# calibrate with the supply on the given points, releasing reset at release
+proc corebench::calibrate_after {supply release follow} {
+    variable chan
+    variable context
+    set vdd [dict get $context vdd]
+
+    set stop [expr {$release + 40 * 20e-9}]
+    corebench::power $supply $follow
+    corebench::alter "@vrst\[pwl\] = [corebench::pwl [list 0 0 $release 0 [expr {$release + 100e-12}] $vdd]]"
+    corebench::alter "@vclk\[pulse\] = [corebench::pwl [list 0 $vdd [expr {$release - 10e-9}] 100p 100p 9.9n 20n]]"
 
     # run until done rises, one cycle after the code took its last bit
     set half [expr {$vdd / 2.0}]
