@@ -899,6 +899,8 @@ named.
      - 2523 s for ``.ci/run`` on a clean clone of commit 4e4e10d, exit 0
        (read-path rows 2308 s with about 305 CPU-minutes, faults 175 s).
        The column bench took 98.7 CPU-minutes against 113.4, core_cal 119.3
-       against 137.9 and bias_restart 9.0.
+       against 137.9 and bias_restart 9.0. A clean clone of commit e2b8611
+       took 2126 s with the same figures (read-path rows 1990 s, faults
+       107 s), so the time still moves by over 15 % from run to run.
 
 The rows still missed are listed in ``signoff/pending`` with their figures.

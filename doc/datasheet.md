@@ -65,8 +65,8 @@ The sense amplifier reads correctly with a bitline split of 60 mV or less at the
 
 ## Power-up and calibration
 
-1. Ramp VDD and IREF together. With the loads of the read path the bias comes within 5 % of its levels at most 0.80 us after the supply reaches its value, at ramps of 10 ns and 1 us at every corner, from zero and after the supply has been off for 1 us (bias_start_loaded and bias_restart); the bias alone takes at most 0.53 us after ramps of 1 and 100 us (bias_startup).
-2. Hold rst_n low until at least 1 us after VDD has reached its value. After the supply has dropped, hold rst_n low again until 1 us after VDD is back and calibrate as at power-up: a calibration so timed after 1 us off leaves at most 1.06 mV of residual offset at every corner without mismatch (restart_calibration).
+1. Ramp VDD and IREF together. With the loads of the read path the bias comes within 5 % of its levels at most 0.80 us after the supply reaches its value, at ramps of 10 ns and 1 us at every corner, from zero and after the supply has been off for 1 us (bias_start_loaded and bias_restart, schematic bias with the extracted sense core); the bias alone takes at most 0.53 us after ramps of 1 and 100 us (bias_startup, schematic). Both are figures of the CI run of commit 4e4e10d.
+2. Hold rst_n low until at least 1 us after VDD has reached its value. After the supply has dropped, hold rst_n low again until 1 us after VDD is back and calibrate as at power-up: a calibration so timed after 1 us off leaves at most 1.06 mV of residual offset at every corner without mismatch (restart_calibration, same run).
 3. During calibration keep one column selected with PRE_B high and every wordline off, so that each decision sees the capacitance of a read.
 4. Release rst_n. The search starts at code 10000, takes three decisions per bit and finishes 23 clock cycles after the release, when done rises and cal falls. The specification allows 40 cycles.
 
