@@ -3,7 +3,8 @@
 * This is an estimate. ngspice has no periodic noise analysis, so the
 * preamplifier is taken at its DC point with the window held open, code 16,
 * and the output noise is referred to the input through the DC gain. The
-* strobe sees less bandwidth than the full single pole, so the figure is high.
+* latch samples the outputs well before they settle, when the output noise
+* has grown faster than the signal gain, so the figure is a lower estimate.
 
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}

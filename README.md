@@ -15,13 +15,13 @@ Medlar-Sense is a self-calibrating SRAM read path for the embedded data memory o
 
 ## The sense window
 
-The preamplifier is biased only around each decision, and it is meant to reach its operating point before the window opens. Between windows the outputs are held at VOP, which a replica of the loads makes in the bias block, the loads are opened at their sources, and the tail is off. On SAE or CAL_FIRE the timer raises PRE_EN, which turns the tail on while the data lines are still held at VDD, so the fall of the pair's common source lands on held lines. Half a phase later PRE_EN_B falls, which turns the loads and auxiliary sources on and releases the data lines. EN then opens the equalizer and the output holds, and the latch is strobed about 1.1 ns after EN at tt. The window closes once the latch has decided. The DAC units and their common-mode sinks never switch, and MIM steps from the enables cancel the charge that the tail and auxiliary sources put on VBN and VBP. On the drawn core the outputs' time constant, measured with the window held open, is near 2 ns at tt and at the hot corners, so the strobe comes at about half a time constant there, and the outputs have not settled (see "The drawn core" below).
+The preamplifier is biased only around each decision, and it is meant to reach its operating point before the window opens. Between windows the outputs are held at VOP, which a replica of the loads makes in the bias block, the loads are opened at their sources, and the tail is off. On SAE or CAL_FIRE the timer raises PRE_EN, which turns the tail on while the data lines are still held at VDD, so the fall of the pair's common source lands on held lines. Half a phase later PRE_EN_B falls, which turns the loads and auxiliary sources on and releases the data lines. EN then opens the equalizer and the output holds, and the latch is strobed after EN. The window closes once the latch has decided. The DAC units and their common-mode sinks never switch, and MIM steps from the enables cancel the charge that the tail and auxiliary sources put on VBN and VBP. On the drawn core the outputs' time constant, measured with the window held open, is near 2 ns at tt and at the hot corners, so the strobe comes at about half a time constant there, and the outputs have not settled (see "The drawn core" below).
 
 Each load carries the difference between its side of the tail and its auxiliary source, a fifth of the side's current, so it moves by five times any error of the tail-to-auxiliary ratio. The bias therefore builds every device that sets that ratio or the core current from series-parallel composites of the preamplifier's own units: a reference of six levels of six pair units, a VBP diode of four levels of four auxiliary units on a branch of its own, and a long core mirror, with 0.16 V across the core resistor. Its start-up compares the current that VBN sets in one reference unit with IREF/96 and acts while that current is the smaller, so the bias starts again from whatever charge a supply interruption leaves on its capacitors. The common-mode sinks of the DAC are four long fingers a side behind one cascode biased from VBC, so each output sees one drain. The latch's tail is held by a keeper of about 1 uA from VBN while the clock is low, so its offset does not depend on the time since the last decision.
 
 The timer's delays are current-starved stages biased from the core, so they follow the core current. The trim step is 2 I_unit / gm_pair, where the pair is made of the constant-gm core's reference device at its current per width and the DAC unit is IREF/24, so the step holds as the ratio of the core and reference resistors.
 
-A read releases PRE_B, selects the column, raises SAE and pulses the wordline as EN rises, which is about 1.06 ns after SAE at tt. The strobe follows about 1.1 ns after EN at tt. SAE must stay high for 5 ns, because at ss_cold the window closes about 4 ns after SAE, and the column must stay selected until SAE has fallen. During calibration one column stays selected with PRE_B high and every wordline off, so each decision sees a read's line capacitance.
+A read releases PRE_B, selects the column, raises SAE and pulses the wordline as EN rises. EN comes 1.11 ns after SAE at tt, 1.62 to 1.72 ns at the cold corners and 0.80 to 0.86 ns at the hot ones, and the strobe 0.80 to 1.82 ns after EN (the column bench's window timing, CI run of commit 4e4e10d; the datasheet's "Read cycle" gives each corner). The wordline-to-data time holds with the wordline raised at EN at each corner; an earlier wordline adds the difference to it, and one raised after the strobe is not read. SAE must stay high for 5 ns, because at ss_cold the window closes about 4 ns after SAE, and the column must stay selected until SAE has fallen. During calibration one column stays selected with PRE_B high and every wordline off, so each decision sees a read's line capacitance.
 
 ## Results
 

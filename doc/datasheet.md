@@ -59,7 +59,14 @@ Each digital input is the input stage of one driver inside the read path, so a s
 
 ## Read cycle
 
-A read releases PRE_B, selects one column, raises SAE and pulses one wordline. On SAE the sense timer raises PRE_EN, which turns the preamplifier's tail on while the data lines are still held. Half a phase later it turns the loads and auxiliary sources on and releases the data lines, and about 1.1 ns after SAE (tt) it raises EN, which opens the equalizer of the preamplifier outputs. Raise the wordline as EN rises, so the bitline split develops while the preamplifier is already at its operating point. The latch is strobed about 1.1 ns after EN at tt and the window closes once the latch has decided. Keep SAE high for 5 ns and the column selected until SAE has fallen. Q changes within the wordline-to-data time given in the results and holds until the next decision.
+A read releases PRE_B, selects one column, raises SAE and pulses one wordline. On SAE the sense timer raises PRE_EN, which turns the preamplifier's tail on while the data lines are still held. Half a phase later it turns the loads and auxiliary sources on and releases the data lines, and then it raises EN, which opens the equalizer of the preamplifier outputs. The latch is strobed after EN, and the window closes once the latch has decided. EN is internal, and both delays follow the corner (the column bench's window timing, CI run of the results table):
+
+| Delay, ns | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| SAE to EN | 1.11 | 1.72 | 0.80 | 1.62 | 0.86 |
+| EN to strobe | 1.14 | 1.82 | 0.80 | 1.75 | 0.88 |
+
+Raise the wordline as EN rises at the corner in use, so the bitline split develops while the preamplifier is already at its operating point. The wordline-to-data time in the results holds with the wordline raised at EN: the column bench raises WL_IN then, the wordline crosses half the supply 0.10 to 0.17 ns after EN, and t_read runs from that crossing. A wordline raised earlier adds the difference to that time; the tt delay used at ss_cold or sf_cold is 0.51 to 0.61 ns early, more than the 0.31 and 0.42 ns that t_read leaves there against 3 ns. A wordline raised after the strobe is not read. Keep SAE high for 5 ns and the column selected until SAE has fallen. Q changes within the wordline-to-data time given in the results and holds until the next decision.
 
 The sense amplifier reads correctly with a bitline split of 60 mV or less at the strobe, after calibration. In the read-error test the column bench finds, at each corner, the wordline pulse that leaves about 55 mV (14 ps at tt, from 50 Ohm with 50 ps edges) and reads the checkerboard with it, so a longer pulse gives you margin.
 
@@ -123,13 +130,13 @@ Figures of the CI run of commit 4e4e10d. Each corner gives the worst run there, 
 
 <!-- end of results table -->
 
-Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.69 ns, but its preamplifier is slow: its outputs settle with a time constant near 2 ns at tt and the hot corners, and at the strobe they still lie 40 to 110 mV from their settled level. The residual offset after calibration is at most 2.85 mV at tt, ss_cold, ff_hot and sf_cold, and reaches 4.04 mV at fs_hot, where one sample's offset before trim (24.7 mV) lies near the end of the trim range and the search ends one code from the nearest. The offset shift under supply ripple is at most 3.24 mV (sf_cold) and under a bitline common-mode step 1.94 mV (fs_hot). The residual after a temperature change from the calibration temperature to the other extreme reaches 18.1 mV, so recalibrate after a large temperature change.
+Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.69 ns, but its preamplifier is slow: its outputs settle with a time constant near 2 ns at tt and the hot corners, and at the strobe they still lie 40 to 110 mV from their settled level. The residual offset after calibration is at most 2.85 mV at tt, ss_cold, ff_hot and sf_cold, and reaches 4.04 mV at fs_hot, where one sample's offset before trim (24.7 mV) lies near the end of the trim range and the search ends one code from the nearest. The offset shift under supply ripple is at most 3.24 mV (sf_cold) and under a bitline common-mode step 1.94 mV (fs_hot). The trim code holds for the temperature and the supply at which calibration ran. With the code held, a change from the calibration temperature to the other extreme leaves up to 18.1 mV, and a change of supply from 1.98 to 1.62 V at the hot corners up to 9.7 mV (ff_hot) and 14.0 mV (fs_hot), beyond 4 mV in 9 and 12 of the 20 mismatch samples (a scratch copy of the core_op bench that holds the calibrated code and moves VDD, run over core_cal's samples on commit 650b1bc). So recalibrate after a change of supply as after a change of temperature.
 
 The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset at fs_hot, the supply-ripple shift at sf_cold (3.24 mV against 3 mV), the residual after a temperature change, the trim step (2.44 to 3.89 mV against 2.0 mV), the supply current (209.9 uA against 150 uA), the calibration's mean miss at sf_cold (-0.30 code against 0.25), and five project rows on the preamplifier's operating point at the strobe.
 
 ## Supply current
 
-The average supply current at 100 M reads/s is 209.9 uA at tt with the drawn sense core (the CI run of the results table), against the specification's 150 uA; the same read path on the schematic core drew 152.0 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. By block group, from the same run, whose main run gives each group its own supply:
+The average supply current at 100 M reads/s is 209.9 uA at tt with the drawn sense core (the CI run of the results table), against the specification's 150 uA; the same read path on the schematic core drew 152.0 uA. It includes all sixteen columns and the wordline, and excludes the calibration logic and the reference current. It is taken over the column bench's 16 checkerboard reads, each with the wordline pulse that leaves about 55 mV on the bitline at the strobe (14 ps at tt). A longer pulse, which the read cycle's margin calls for, draws more, because the bitlines of all sixteen columns then swing further at every read and are precharged back; a wordline held through the window draws more still. The column bench did not measure the current in those cases. By block group, from the same run, whose main run gives each group its own supply:
 
 | Group | uA |
 |---|---|
@@ -145,7 +152,7 @@ About 34 uA of it flows all the time (bias 21 uA and DAC units 13 uA), so the cu
 
 ## Noise
 
-The noise bench takes the preamplifier at its DC operating point with the window held open at code 16 and runs `.noise` from 1 kHz to 20 GHz. It refers the integrated output noise to the input through the DC gain. At tt on the schematic it gives a DC gain of 5.0 and 298 uV rms at the input (`signoff sim signoff/read_path.toml noise --corner tt`, working tree before commit 42438ed). This is an estimate, because ngspice has no periodic noise analysis: the preamplifier is biased only during the window and the latch samples it about 1.1 ns after EN, which passes less bandwidth than the full single pole, so the figure is pessimistic. It is small beside the 60 mV split of a read and the 4 mV residual offset, but it adds to the residual during calibration, where each of the three votes of a bit is a single decision.
+The noise bench takes the preamplifier at its DC operating point with the window held open at code 16 and runs `.noise` from 1 kHz to 20 GHz. It refers the integrated output noise to the input through the DC gain. At tt it gives a DC gain of 5.0 and 298 uV rms at the input (`signoff sim signoff/read_path.toml noise --corner tt`, working tree before commit 42438ed). That figure is the schematic core's, run before the core was drawn; every other figure here is the drawn core's. It is a lower estimate, because ngspice has no periodic noise analysis: the outputs are equalized until EN and the latch samples them about 1.1 ns after EN at tt, well before they settle (time constant near 2 ns), and in that time the output noise grows faster than the signal gain, so the noise referred to the input at the strobe is larger than the DC-referred figure. It is small beside the 60 mV split of a read, but it adds to the residual during calibration, where each of the three votes of a bit is a single decision.
 
 ## Plots
 
