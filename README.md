@@ -199,7 +199,7 @@ Each bench is run by `signoff` at each corner and sample, in its own folder, wit
 | flow | Tcl, the stock OpenROAD flow on sky130hd | violations, setup_slack_ns, hold_slack_ns | 1 | 1.7 |
 | core_latch | ngspice deck, two drawn cores at +/-10 mV (sense_core configuration) | errors, split_min_mv | 3 | |
 
-The whole `.ci/run` of that commit took 2523 s (42.1 minutes) on a clean clone: the read-path rows 2308 s with about 305 CPU-minutes in the benches, its three planted faults 175 s, and the build, the tests and the sense core's configuration the rest. A clean-clone run of commit e2b8611, which shares two pieces of the benches' code and changes comments and documents, took 2126 s (read-path rows 1990 s, faults 107 s) with the same figures, value for value. Earlier runs of commits a8e9ba8, e1ffa5f, 74299b0, eaafa89 and 68210b5 took 2775 s, 2546 s, 2908 s, 2639 s and 2979 s. The time moves by about 10 % from run to run, so the project's 45 minutes are not held with margin and its aim of 30 minutes is not met, and `ci_time` stands in `signoff/pending`. The column bench takes 18 to 22 minutes a corner (a main run of 13.8 to 15.1 minutes, the rest mostly the wordline-width search), with a kit buffer in front of every digital input but the wordlines, and the core benches' trials evaluate the extraction's 243 devices, the bias's 42 and the timer's 80 at every step.
+The whole `.ci/run` of that commit took 2523 s (42.1 minutes) on a clean clone: the read-path rows 2308 s with about 305 CPU-minutes in the benches, its three planted faults 175 s, and the build, the tests and the sense core's configuration the rest. Clean-clone runs of commit e2b8611, which shares two pieces of the benches' code and changes comments and documents, and of commit c386eb4, which changes documents and one comment, took 2126 s (read-path rows 1990 s, faults 107 s) and 1725 s (1596 s, 106 s), with the same figures, value for value. Earlier runs of commits a8e9ba8, e1ffa5f, 74299b0, eaafa89 and 68210b5 took 2775 s, 2546 s, 2908 s, 2639 s and 2979 s. Over these eight runs the time lies between 1725 and 2979 s, so the project's 45 minutes are not held with margin and its aim of 30 minutes is met in one run of eight, and `ci_time` stands in `signoff/pending`. The column bench takes 18 to 22 minutes a corner (a main run of 13.8 to 15.1 minutes, the rest mostly the wordline-width search), with a kit buffer in front of every digital input but the wordlines, and the core benches' trials evaluate the extraction's 243 devices, the bias's 42 and the timer's 80 at every step.
 
 ### Trials on the sense core
 
