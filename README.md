@@ -21,7 +21,7 @@ Each load carries the difference between its side of the tail and its auxiliary 
 
 The timer's delays are current-starved stages biased from the core, so they follow the core current. The trim step is 2 I_unit / gm_pair, where the pair is made of the constant-gm core's reference device at its current per width and the DAC unit is IREF/24, so the step holds as the ratio of the core and reference resistors.
 
-A read releases PRE_B, selects the column, raises SAE and pulses the wordline as EN rises. EN comes 1.11 ns after SAE at tt, 1.62 to 1.72 ns at the cold corners and 0.80 to 0.86 ns at the hot ones, and the strobe 0.80 to 1.82 ns after EN (the column bench's window timing, CI run of commit 4e4e10d; the datasheet's "Read cycle" gives each corner). The wordline-to-data time holds with the wordline raised at EN at each corner; an earlier wordline adds the difference to it, and one raised after the strobe is not read. SAE must stay high for 5 ns, because at ss_cold the window closes about 4 ns after SAE, and the column must stay selected until SAE has fallen. During calibration one column stays selected with PRE_B high and every wordline off, so each decision sees a read's line capacitance.
+A read releases PRE_B, selects the column, raises SAE and pulses the wordline as EN rises. EN comes 1.11 ns after SAE at tt, 1.62 to 1.72 ns at the cold corners and 0.80 to 0.86 ns at the hot ones, and the strobe 0.80 to 1.82 ns after EN (the column bench's window timing on the drawn core, CI run of commit 4e4e10d; the datasheet's "Read cycle" gives each corner). The wordline-to-data time holds with the wordline raised at EN at each corner; an earlier wordline adds the difference to it, and one raised after the strobe is not read. SAE must stay high for 5 ns, because at ss_cold the window closes about 4 ns after SAE, and the column must stay selected until SAE has fallen. During calibration one column stays selected with PRE_B high and every wordline off, so each decision sees a read's line capacitance.
 
 ## Results
 

@@ -59,7 +59,7 @@ Each digital input is the input stage of one driver inside the read path, so a s
 
 ## Read cycle
 
-A read releases PRE_B, selects one column, raises SAE and pulses one wordline. On SAE the sense timer raises PRE_EN, which turns the preamplifier's tail on while the data lines are still held. Half a phase later it turns the loads and auxiliary sources on and releases the data lines, and then it raises EN, which opens the equalizer of the preamplifier outputs. The latch is strobed after EN, and the window closes once the latch has decided. EN is internal, and both delays follow the corner (the column bench's window timing, CI run of the results table):
+A read releases PRE_B, selects one column, raises SAE and pulses one wordline. On SAE the sense timer raises PRE_EN, which turns the preamplifier's tail on while the data lines are still held. Half a phase later it turns the loads and auxiliary sources on and releases the data lines, and then it raises EN, which opens the equalizer of the preamplifier outputs. The latch is strobed after EN, and the window closes once the latch has decided. EN is internal, and both delays follow the corner (the column bench's window timing on the drawn core, CI run of the results table):
 
 | Delay, ns | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -130,7 +130,7 @@ Figures of the CI run of commit 4e4e10d. Each corner gives the worst run there, 
 
 <!-- end of results table -->
 
-Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.69 ns, but its preamplifier is slow: its outputs settle with a time constant near 2 ns at tt and the hot corners, and at the strobe they still lie 40 to 110 mV from their settled level. The residual offset after calibration is at most 2.85 mV at tt, ss_cold, ff_hot and sf_cold, and reaches 4.04 mV at fs_hot, where one sample's offset before trim (24.7 mV) lies near the end of the trim range and the search ends one code from the nearest. The offset shift under supply ripple is at most 3.24 mV (sf_cold) and under a bitline common-mode step 1.94 mV (fs_hot). The trim code holds for the temperature and the supply at which calibration ran. With the code held, a change from the calibration temperature to the other extreme leaves up to 18.1 mV, and a change of supply from 1.98 to 1.62 V at the hot corners up to 9.7 mV (ff_hot) and 14.0 mV (fs_hot), beyond 4 mV in 9 and 12 of the 20 mismatch samples (a scratch copy of the core_op bench that holds the calibrated code and moves VDD, run over core_cal's samples on commit 650b1bc). So recalibrate after a change of supply as after a change of temperature.
+Every bench that instantiates the sense core simulates its extracted layout, and the sense core's own rows (preamp_split, decision) come from its own configuration. The drawn core reads without error at all five corners within 2.69 ns, but its preamplifier is slow: its outputs settle with a time constant near 2 ns at tt and the hot corners, and at the strobe they still lie 40 to 110 mV from their settled level. The residual offset after calibration is at most 2.85 mV at tt, ss_cold, ff_hot and sf_cold, and reaches 4.04 mV at fs_hot, where one sample's offset before trim (24.7 mV) lies near the end of the trim range and the search ends one code from the nearest. The offset shift under supply ripple is at most 3.24 mV (sf_cold) and under a bitline common-mode step 1.94 mV (fs_hot). The trim code holds for the temperature and the supply at which calibration ran. With the code held, a change from the calibration temperature to the other extreme leaves up to 18.1 mV, and a change of supply from 1.98 to 1.62 V at the hot corners up to 9.7 mV (ff_hot) and 14.0 mV (fs_hot), beyond 4 mV in 9 and 12 of the 20 mismatch samples (drawn core; a scratch copy of the core_op bench that holds the calibrated code and moves VDD, run over core_cal's samples on commit 650b1bc). So recalibrate after a change of supply as after a change of temperature.
 
 The rows that miss their limits are listed in the project's pending list with their reasons: the residual offset at fs_hot, the supply-ripple shift at sf_cold (3.24 mV against 3 mV), the residual after a temperature change, the trim step (2.44 to 3.89 mV against 2.0 mV), the supply current (209.9 uA against 150 uA), the calibration's mean miss at sf_cold (-0.30 code against 0.25), and five project rows on the preamplifier's operating point at the strobe.
 
